@@ -8,7 +8,8 @@
 Xbias vdda vss bias_buffer bias_integrator bias_holder bias_discriminator bias_peak bias_generator
 
 * input stage
-Xbuffer in vref summing comparison regulation regulation bias_buffer vdda vss servo servo amplifier_drain amplifier_drain input_buffer
+Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda vss buffer_bias
+Xbuffer in vref summing comparison regulation regulation amplifier_drain amplifier_drain servo common bias_buffer pmos_bias load_bias source_gate vdda vss input_buffer
 
 * charge path
 Xintegrator summing integrator_out integrator_out vbl window_a int_reset_a range_a bias_integrator vdda vss integrator

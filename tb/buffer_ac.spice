@@ -23,7 +23,8 @@ Vsumming_ammeter summing_level summing 0
 Vcomparison comparison_level 0 1.55
 Vcomparison_ammeter comparison_level comparison 0
 
-Xbuffer in vref summing comparison regulation regulation bias_buffer vdda 0 servo servo cascode cascode input_buffer
+Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda 0 buffer_bias
+Xbuffer in vref summing comparison regulation regulation cascode cascode servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
 
 .control
 * current transfer to the 1:1 output

@@ -26,7 +26,8 @@ Iservo_probe 0 shifter_gate dc 0 ac 0
 Vdrain_probe cascode_gate drain_amplifier_out dc 0 ac 0
 Idrain_probe 0 cascode_gate dc 0 ac 0
 
-Xbuffer in vref summing comparison amplifier_out cg_gate bias_buffer vdda 0 servo_out shifter_gate drain_amplifier_out cascode_gate input_buffer
+Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo_out vdda 0 buffer_bias
+Xbuffer in vref summing comparison amplifier_out cg_gate drain_amplifier_out cascode_gate shifter_gate common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
 
 .control
 * regulation loop: voltage then current injection

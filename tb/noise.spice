@@ -16,7 +16,8 @@ Itest 0 summing dc 0 ac 0
 
 * analog chain, controls held at the idle levels
 Xbias vdda 0 bias_buffer bias_integrator bias_holder bias_discriminator bias_peak bias_generator
-Xbuffer in vref summing comparison regulation regulation bias_buffer vdda 0 servo servo amplifier_drain amplifier_drain input_buffer
+Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda 0 buffer_bias
+Xbuffer in vref summing comparison regulation regulation amplifier_drain amplifier_drain servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
 Xintegrator summing out out vbl 0 0 0 bias_integrator vdda 0 integrator
 Xholder out summing vbl 0 holder_error holder_hold bias_holder vdda 0 baseline_holder
 
