@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CONFIG = signoff/frontend.toml
+CONFIGS = $(sort $(wildcard signoff/*.toml))
+CHECKED = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl logic-bench check unit signoff demo clean
+.PHONY: all rtl logic-bench check unit signoff demo clean crossings
 
 all: rtl
 
@@ -22,7 +24,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
-	signoff run $(CONFIG)
+	status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status
 
 check: unit signoff
 	@echo "--- signoff/pending"
@@ -33,3 +35,6 @@ demo: rtl
 
 clean:
 	rm -rf build
+
+crossings: rtl
+	$(PYTHON) tb/crossings.py

@@ -1,4 +1,4 @@
-.subckt baseline_holder sense correction vbl freeze error_out hold ibias vdda vss
+.subckt baseline_holder sense correction vbl freeze error_out hold ready ibias vdda vss
 
 * bias
 XMbias ibias ibias vss vss sg13_hv_nmos w=4u l=1u $ 10 uA reference diode
@@ -26,7 +26,17 @@ XMsource_diode source_diode source_diode vdda vdda sg13_hv_pmos w=2u l=20u
 XMsource_out error_out source_diode vdda vdda sg13_hv_pmos w=2u l=20u
 
 * hold capacitor
-XChold hold vdda cap_cmim w=115u l=115u $ 20 pF, to vdda like the output gate
+XChold vdda hold vdda vdda sg13_hv_pmos w=240u l=20u ng=12 $ 20 pF of thick oxide, to vdda like the output gate, which keeps it inverted
+
+* start-up output mirrors, until ready
+* Twenty times the output current, with the pair at its own bias, slews 20 pF at about
+* 160 mV/us and keeps the loop's crossover below the soft reset's pole.
+XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMstart_p start ready vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMsink_start sink_start diode_ref vss vss sg13_hv_nmos w=40u l=20u ng=4
+XMsink_switch error_out start sink_start vss sg13_hv_nmos w=1u l=0.45u
+XMsource_start source_start source_diode vdda vdda sg13_hv_pmos w=40u l=20u ng=4
+XMsource_switch error_out ready source_start vdda sg13_hv_pmos w=1u l=0.4u
 
 * output transconductor
 XMcorrection correction hold correction_source correction_source sg13_hv_pmos w=16u l=8u $ own well, long against flicker

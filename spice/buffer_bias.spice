@@ -1,4 +1,4 @@
-.subckt buffer_bias vref common ibias pmos_bias load_bias source_gate servo_out vdda vss
+.subckt buffer_bias vref common ibias pmos_bias load_bias source_gate servo_out ready vdda vss
 
 * bias references
 XMbias ibias ibias vss vss sg13_hv_nmos w=8u l=2u $ 10 uA unit for every nmos sink
@@ -23,6 +23,24 @@ XMfilter_n_source filter_gate_n pmos_bias vdda vdda sg13_hv_pmos w=0.5u l=40u $ 
 XMfilter_n_bias filter_gate_n filter_gate_n source_reference vss sg13_hv_nmos w=0.5u l=3u
 XMfilter_n source_reference filter_gate_n source_gate vss sg13_hv_nmos w=0.3u l=400u $ about 550 Mohm
 XCfilter source_gate vdda cap_cmim w=141u l=141u $ 30 pF
+
+* start-up drive of the source gate, until ready
+* A reference leg of eight times the current at the same density drives the 30 pF directly,
+* so the gate settles within about a microsecond and the filter takes over at the same level.
+XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMstart_p start ready vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMstart_sink start_sink ibias vss vss sg13_hv_nmos w=64u l=2u ng=8 $ 80 uA
+XMstart_enable start_reference start start_sink vss sg13_hv_nmos w=8u l=0.45u
+XMstart_reference start_reference start_reference start_top vdda sg13_hv_pmos w=96u l=4u ng=8 $ eight reference diodes
+XRstart_reference1 vdda start_top vss rppd w=0.5u l=58u
+XRstart_reference2 vdda start_top vss rppd w=0.5u l=58u
+XRstart_reference3 vdda start_top vss rppd w=0.5u l=58u
+XRstart_reference4 vdda start_top vss rppd w=0.5u l=58u
+XRstart_reference5 vdda start_top vss rppd w=0.5u l=58u
+XRstart_reference6 vdda start_top vss rppd w=0.5u l=58u
+XRstart_reference7 vdda start_top vss rppd w=0.5u l=58u
+XRstart_reference8 vdda start_top vss rppd w=0.5u l=58u
+XMfilter_bypass start_reference start source_gate vss sg13_hv_nmos w=4u l=0.45u
 
 * regulation amplifier load bias
 * The loads are degenerated, so their reference is degenerated in proportion.

@@ -1,4 +1,4 @@
-.subckt integrator summing out feedback vbl window hard_reset range ibias vdda vss
+.subckt integrator summing out feedback vbl window hard_reset range ready ibias vdda vss
 
 * bias
 * The nmos mirrors are degenerated and large, so their flicker noise stays off the summing node.
@@ -22,8 +22,8 @@ XCmiller out_miller first_out cap_cmim w=8.9u l=8.9u $ 0.12 pF
 XRzero out out_miller vss rppd w=1u l=5u $ nulling resistor
 
 * feedback capacitors
-XCfeedback summing feedback cap_cmim w=8.1u l=8.1u $ 0.1 pF
-XCrange summing range_plate cap_cmim w=11.5u l=11.5u $ 0.2 pF
+XCfeedback summing feedback cap_cmim w=8.21u l=8.21u $ 0.1 pF, sized to centre the gain between the capacitor corners
+XCrange summing range_plate cap_cmim w=11.58u l=11.58u $ 0.2 pF, sized likewise
 XMrange_n range_plate range feedback vss sg13_hv_nmos w=2u l=0.45u
 XMrange_p range_plate range_b feedback vdda sg13_hv_pmos w=4u l=0.4u
 XMrange_tie range_plate range_b summing vss sg13_hv_nmos w=1u l=0.45u $ unused plate held at summing
@@ -78,7 +78,12 @@ XMcancel_filter cancel_diode filter_gate cancel_gate vss sg13_hv_nmos w=0.3u l=4
 XMfilter_p_sink filter_gate_p ibias vss vss sg13_hv_nmos w=0.5u l=40u $ a few nA
 XMfilter_p_bias filter_gate_p filter_gate_p cancel_diode cancel_diode sg13_hv_pmos w=0.5u l=3u
 XMcancel_filter_p cancel_diode filter_gate_p cancel_gate cancel_diode sg13_hv_pmos w=0.3u l=400u
-XCcancel cancel_gate vdda cap_cmim w=115u l=115u $ 20 pF
+XCcancel vdda cancel_gate vdda vdda sg13_hv_pmos w=240u l=20u ng=12 $ 20 pF of thick oxide, the gate sits about 2 V below vdda
+
+* start-up bypass of the cancel gate filter, closed until ready
+XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMstart_p start ready vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMcancel_bypass cancel_diode start cancel_gate vss sg13_hv_nmos w=1u l=1u $ tens of kohm, settles 20 pF within a microsecond
 
 * wire estimates
 Cwire_summing summing vss 10f

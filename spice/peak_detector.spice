@@ -1,4 +1,4 @@
-.subckt peak_detector input out vbl track arm ibias vdda vss loop_out loop_in
+.subckt peak_detector input out vbl track arm ibias vdda vss loop_out loop_in feedback_out feedback_in
 
 * bias
 XMbias ibias ibias vss vss sg13_hv_nmos w=4u l=1u $ 10 uA reference diode
@@ -27,7 +27,7 @@ XMsink_out loop_out diode_neg vss vss sg13_hv_nmos w=40u l=1u ng=4
 * In hold the positive input is moved to the buffer's divided output, so the falling input
 * cannot pull the tail down and couple through the pair into the held node.
 XMinput_switch input_div track_hold pos_gate vss sg13_hv_nmos w=1u l=0.45u
-XMfollow_switch fb_div track_hold_b pos_gate vss sg13_hv_nmos w=1u l=0.45u
+XMfollow_switch feedback_out track_hold_b pos_gate vss sg13_hv_nmos w=1u l=0.45u
 
 * pmos-mirror rectifier with a standing bias
 XMrectifier_diode loop_in loop_in vdda vdda sg13_hv_pmos w=4u l=2u
@@ -56,15 +56,15 @@ XMarm_p arm_b arm vdda vdda sg13_hv_pmos w=1u l=0.4u
 * output buffer, gain 2
 XMbuf_tail buf_tail pbias vdda vdda sg13_hv_pmos w=10u l=1u $ 20 uA
 XMbuf_pos buf_first held buf_tail buf_tail sg13_hv_pmos w=20u l=0.5u ng=2
-XMbuf_neg buf_diode fb_div buf_tail buf_tail sg13_hv_pmos w=20u l=0.5u ng=2
+XMbuf_neg buf_diode feedback_in buf_tail buf_tail sg13_hv_pmos w=20u l=0.5u ng=2
 XMbuf_diode buf_diode buf_diode vss vss sg13_hv_nmos w=20u l=1u ng=2 $ weak inversion, pair headroom at 0.15 V
 XMbuf_mirror buf_first buf_diode vss vss sg13_hv_nmos w=20u l=1u ng=2
 XMbuf_driver out buf_first vss vss sg13_hv_nmos w=160u l=1u ng=16 $ 8x the mirror
 XMbuf_load out pbias vdda vdda sg13_hv_pmos w=40u l=1u ng=4 $ 80 uA
 XCbuf_miller buf_miller buf_first cap_cmim w=23u l=23u $ 0.8 pF
 XRbuf_zero out buf_miller vss rppd w=1u l=8u
-XRfeedback_top out fb_div vss rppd w=0.5u l=115u $ matches the input divider
-XRfeedback_bottom fb_div vss vss rppd w=0.5u l=115u
+XRfeedback_top out feedback_out vss rppd w=0.5u l=115u $ matches the input divider
+XRfeedback_bottom feedback_out vss vss rppd w=0.5u l=115u
 
 * wire estimates
 Cwire_held held vss 5f
