@@ -1,0 +1,463 @@
+drc off
+snap internal
+units microns
+load input_buffer -silent
+
+# Wiring plan. Devices sit in rows, each row in its own tie ring. Every
+# terminal is strapped on metal3 over the device and dropped on metal4 to a
+# channel of horizontal metal5 tracks under the row, one track a net. Nets in
+# more than one channel meet on metal4 trunks right of the rows.
+
+set pitch 0.6
+set trunk_pitch 0.8
+set chan 0
+set y 0.0
+array set drops {}
+array set tracks {}
+set groups {}
+set right 0.0
+
+proc fmt {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    paint $layer
+}
+
+proc via {n x y} {
+    if {$n == 4} {
+        # metal4 kept 0.2 wide, so drops can sit on a half finger pitch
+        box values [fmt [expr {$x - 0.1}]] [fmt [expr {$y - 0.1}]] [fmt [expr {$x + 0.1}]] [fmt [expr {$y + 0.1}]]
+        paint via4
+        rect m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+        rect m5 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+        return
+    }
+    box values [fmt [expr {$x - 0.1}]] [fmt [expr {$y - 0.1}]] [fmt [expr {$x + 0.1}]] [fmt [expr {$y + 0.1}]]
+    kit sg13g2::via${n}_draw
+}
+
+# the kit's helpers read the box in internal units
+proc kit {args} {
+    units internal
+    {*}$args
+    units microns
+}
+
+proc pad {layer x y} {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc drop {x y net} {
+    global drops chan
+    via 3 $x $y
+    lappend drops($chan) [list $net $x $y]
+}
+
+# metal1 point up to a metal4 drop
+proc tap {x y net} {
+    via 1 $x $y
+    pad m2 $x $y
+    via 2 $x $y
+    pad m3 $x $y
+    drop $x $y $net
+}
+
+proc place {cell x y} {
+    load input_buffer -silent
+    box values [fmt $x] [fmt $y] [fmt $x] [fmt $y]
+    getcell $cell child 0 0 parent [fmt $x] [fmt $y]
+}
+
+proc generated {cell generator params} {
+    global made
+    if {![info exists made($cell)]} {
+        load $cell -silent
+        set p [sg13g2::${generator}_defaults]
+        foreach {key value} $params { dict set p $key $value }
+        box values 0 0 0 0
+        sg13g2::${generator}_draw $p
+        select top cell
+        set made($cell) [box values]
+    }
+    return $cell
+}
+
+# rows and tie rings
+
+proc row {ntracks} {
+    global y chan base cursor row_top pitch
+    incr chan
+    set tracks_top [expr {$y + 0.5 + $ntracks * $pitch}]
+    set ::channel_top($chan) $tracks_top
+    set ::capacity($chan) $ntracks
+    set base [expr {$tracks_top + 1.9}]
+    set cursor 2.0
+    set row_top $base
+}
+
+proc group {kind net} {
+    global cursor groups group_start
+    set groups [linsert $groups end [list $kind $net $cursor]]
+    set cursor [expr {$cursor + 1.0}]
+}
+
+proc end_group {} {
+    global cursor groups
+    set last [lindex $groups end]
+    set groups [lreplace $groups end end [concat $last [expr {$cursor + 0.2}]]]
+    set cursor [expr {$cursor + 4.0}]
+}
+
+proc end_row {} {
+    global groups base row_top y right
+    foreach g $groups {
+        lassign $g kind net x1 x2
+        set y1 [expr {$base - 1.3}]
+        set y2 [expr {$row_top + 0.9}]
+        set params [dict merge $sg13g2::ruleset [dict create full_metal 1 rlcov 100 tbcov 100 diff_width 0.9]]
+        if {$kind == "p"} {
+            dict set params plus_diff_type hvpsd
+            dict set params plus_contact_type hvpsc
+            dict set params sub_type psub
+        } else {
+            dict set params plus_diff_type hvnsd
+            dict set params plus_contact_type hvnsc
+            dict set params sub_type nwell
+            rect nwell [expr {$x1 - 1.2}] [expr {$y1 - 1.2}] [expr {$x2 + 1.2}] [expr {$y2 + 1.2}]
+        }
+        box values [fmt [expr {($x1 + $x2) / 2.0}]] [fmt [expr {($y1 + $y2) / 2.0}]] \
+            [fmt [expr {($x1 + $x2) / 2.0}]] [fmt [expr {($y1 + $y2) / 2.0}]]
+        kit sg13g2::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
+        tap [expr {$x1 + 0.6}] $y1 $net
+        if {$x2 > $right} { set right $x2 }
+    }
+    set groups {}
+    set y [expr {$row_top + 2.2}]
+}
+
+# transistors, given with the schematic's total width and finger count
+
+proc mos {name kind w l nf nets {gap 0.8}} {
+    global cursor base row_top
+    set wf [expr {double($w) / $nf}]
+    set cell [generated [string map {. p} "${kind}mos_${wf}_${l}_${nf}"] sg13_hv_${kind}mos \
+        [list w $wf l $l nf $nf conn_gates 1 viagate 0 doports 0]]
+    set dx [expr {$l + 0.38}]
+    set hx [expr {$nf * $dx / 2.0 + 0.15}]
+    set hy [expr {$wf / 2.0 + 0.37}]
+    set cx [expr {$cursor + $hx}]
+    set cy [expr {$base + $hy}]
+    place $cell $cx $cy
+    identify $name
+    set cursor [expr {$cx + $hx + $gap}]
+    if {$cy + $hy > $row_top} { set row_top [expr {$cy + $hy}] }
+
+    lassign $nets drain gate source
+    set x0 [expr {$cx - $nf * $dx / 2.0}]
+    set dlist {}
+    set slist {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} { lappend dlist [expr {$x0 + $k * $dx}] } else { lappend slist [expr {$x0 + $k * $dx}] }
+    }
+    if {$wf >= 1.6} {
+        set yd [expr {$cy + $wf / 4.0}]
+        set ys [expr {$cy - $wf / 4.0}]
+    } else {
+        set yd $cy
+        set ys $cy
+    }
+    strap $dlist $yd $drain
+    strap $slist $ys $source
+    if {$wf < 1.6} {
+        foreach x [concat $dlist $slist] { rect m2 [expr {$x - 0.1}] [expr {$cy - 0.4}] [expr {$x + 0.1}] [expr {$cy + 0.4}] }
+    }
+
+    # gate, from the bottom poly contacts down to a via stack
+    set finger [expr {$nf >= 3 ? 2 : 0}]
+    set xg [expr {$x0 + $finger * $dx + $dx / 2.0}]
+    set yg [expr {$cy - $wf / 2.0 - 0.22}]
+    rect m1 [expr {$xg - 0.15}] [expr {$yg - 0.75}] [expr {$xg + 0.15}] $yg
+    tap $xg [expr {$yg - 0.55}] $gate
+}
+
+proc strap {xs y net} {
+    foreach x $xs { via 2 $x $y }
+    rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+    drop [lindex $xs 0] $y $net
+}
+
+proc res_tap {x y net} {
+    rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    tap $x $y $net
+}
+
+# rppd in straight vertical segments joined in series on metal1
+
+proc res {name w l nseg nets {gap 1.0}} {
+    global cursor base row_top
+    set ls [expr {double($l) / $nseg}]
+    set cell [generated [string map {. p} "rppd_${w}_${ls}"] rppd \
+        [list w $w l $ls bar 0 guard 0 vias 0 doports 0]]
+    global made
+    lassign $made($cell) x1 y1 x2 y2
+    set hx $x2
+    set hy $y2
+    set end [expr {$ls / 2.0 + 0.28}]
+    set cy [expr {$base + $hy}]
+    if {$cy + $hy > $row_top} { set row_top [expr {$cy + $hy}] }
+    set xs {}
+    for {set i 0} {$i < $nseg} {incr i} {
+        set cx [expr {$cursor + $hx}]
+        place $cell $cx $cy
+        identify ${name}_$i
+        lappend xs $cx
+        set cursor [expr {$cx + $hx + $gap}]
+    }
+    set cursor [expr {$cursor + 0.6}]
+    for {set i 0} {$i < $nseg - 1} {incr i} {
+        set ye [expr {$i % 2 == 0 ? $cy - $end : $cy + $end}]
+        rect m1 [expr {[lindex $xs $i] - 0.15}] [expr {$ye - 0.15}] [expr {[lindex $xs [expr {$i + 1}]] + 0.15}] [expr {$ye + 0.15}]
+    }
+    lassign $nets top bottom
+    if {$nseg == 1} {
+        set offset [expr {$w / 2.0 - 0.25}]
+        res_tap [expr {$cx - $offset}] [expr {$cy + $end}] $top
+        res_tap [expr {$cx + $offset}] [expr {$cy - $end}] $bottom
+    } else {
+        res_tap [lindex $xs 0] [expr {$cy + $end}] $top
+        set ylast [expr {$nseg % 2 == 0 ? $cy + $end : $cy - $end}]
+        res_tap [lindex $xs end] $ylast $bottom
+    }
+}
+
+# cap_cmim, top plate brought out on TopMetal1 to the right
+
+proc mim {name w l nets} {
+    global cursor base row_top
+    set cell [generated [string map {. p} "cmim_${w}_${l}"] cap_cmim [list w $w l $l doports 0]]
+    set hx [expr {$w / 2.0 + 0.6}]
+    set hy [expr {$l / 2.0 + 0.6}]
+    set cx [expr {$cursor + $hx}]
+    set cy [expr {$base + $hy}]
+    place $cell $cx $cy
+    identify $name
+    if {$cy + $hy > $row_top} { set row_top [expr {$cy + $hy}] }
+    lassign $nets top bottom
+    set xt [expr {$cx + $hx + 1.6}]
+    rect m6 [expr {$cx + $w / 4.0}] [expr {$cy - 1.0}] [expr {$xt + 1.0}] [expr {$cy + 1.0}]
+    rect m5 [expr {$xt - 0.6}] [expr {$cy - 0.6}] [expr {$xt + 0.6}] [expr {$cy + 0.6}]
+    box values [fmt [expr {$xt - 0.31}]] [fmt [expr {$cy - 0.31}]] [fmt [expr {$xt + 0.31}]] [fmt [expr {$cy + 0.31}]]
+    kit sg13g2::via5_draw
+    via 4 $xt $cy
+    drop_low $xt $cy $top
+    set xb [expr {$cx - $hx + 0.4}]
+    set yb [expr {$cy - $hy + 0.4}]
+    via 4 $xb $yb
+    drop_low $xb $yb $bottom
+    set cursor [expr {$xt + 2.0}]
+}
+
+# a drop that starts on metal4 already
+proc drop_low {x y net} {
+    global drops chan
+    lappend drops($chan) [list $net $x $y]
+}
+
+# channels and trunks
+
+proc finish {ports} {
+    global drops chan channel_top pitch trunk_pitch right
+    set spans {}
+    for {set c 1} {$c <= $chan} {incr c} {
+        if {![info exists drops($c)]} continue
+        set nets {}
+        foreach d $drops($c) { set net [lindex $d 0]; if {[lsearch -exact $nets $net] < 0} { lappend nets $net } }
+        if {[llength $nets] > $::capacity($c)} { puts stderr "channel $c needs [llength $nets] tracks" }
+        set i 0
+        foreach net $nets {
+            set yt [expr {$channel_top($c) - 0.3 - $i * $pitch}]
+            set xs {}
+            foreach d $drops($c) {
+                lassign $d n x yd
+                if {$n != $net} continue
+                rect m4 [expr {$x - 0.1}] [expr {$yt - 0.145}] [expr {$x + 0.1}] $yd
+                via 4 $x $yt
+                lappend xs $x
+            }
+            set xs [lsort -real $xs]
+            lappend spans [list $net $c $yt [lindex $xs 0] [lindex $xs end]]
+            incr i
+        }
+    }
+
+    # trunks for nets met in more than one channel
+    set multi {}
+    foreach s $spans {
+        set net [lindex $s 0]
+        set count 0
+        foreach t $spans { if {[lindex $t 0] == $net} { incr count } }
+        if {$count > 1 && [lsearch -exact $multi $net] < 0} { lappend multi $net }
+    }
+    set j 0
+    foreach net $multi {
+        set xt [expr {$right + 2.0 + $j * $trunk_pitch}]
+        set ys {}
+        foreach s $spans {
+            lassign $s n c yt x1 x2
+            if {$n != $net} continue
+            lappend ys $yt
+            via 4 $xt $yt
+        }
+        set ys [lsort -real $ys]
+        rect m4 [expr {$xt - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$xt + 0.15}] [expr {[lindex $ys end] + 0.2}]
+        set trunk($net) $xt
+        incr j
+    }
+    foreach s $spans {
+        lassign $s net c yt x1 x2
+        if {[info exists trunk($net)]} { set x2 $trunk($net) }
+        if {$x2 < $x1 + 1.0} { set x2 [expr {$x1 + 1.0}] }
+        rect m5 [expr {$x1 - 0.2}] [expr {$yt - 0.15}] [expr {$x2 + 0.2}] [expr {$yt + 0.15}]
+        set label_x($net) [expr {$x1 - 0.15}]
+        set label_y($net) $yt
+    }
+    foreach net $ports {
+        if {![info exists label_x($net)]} { puts stderr "port $net has no wire"; continue }
+        box values [fmt $label_x($net)] [fmt $label_y($net)] [fmt $label_x($net)] [fmt $label_y($net)]
+        label $net c m5
+    }
+}
+
+# mirror diode, copies and their cascodes
+# Units in a row, mirrored about the centre integrator unit, with a dummy at
+# each end. The integrator copy runs in three strings of three.
+row 16
+group p vss
+set half {c d i c d i c d i c d i c d}
+set order [concat $half i [lreverse $half]]
+array set count {c 0 d 0 i 0}
+set strings {
+    {integrator_out copy_upper1} {copy_upper1 copy_lower1} {copy_lower1 vss}
+    {integrator_out copy_upper2} {copy_upper2 copy_lower2} {copy_lower2 vss}
+    {integrator_out copy_upper3} {copy_upper3 copy_lower3} {copy_lower3 vss}
+}
+set integrator_units {1 4 7 2 5 8 3 6 9}
+mos XMdummy_left n 8 1 1 {vss vss vss}
+foreach unit $order {
+    set k [incr count($unit)]
+    switch $unit {
+        d { mos XMdiode$k n 8 1 1 {diode_drain mirror_gate vss} }
+        c { mos XMcopy$k n 7.2 0.9 1 {copy_drain mirror_gate vss} }
+        i {
+            set index [lindex $integrator_units [expr {$k - 1}]]
+            lassign [lindex $strings [expr {$index - 1}]] drain source
+            mos XMintegrator_copy$index n 7.6 1 1 [list $drain mirror_gate $source]
+        }
+    }
+}
+mos XMdummy_right n 8 1 1 {vss vss vss} 2.0
+mos XMcascode n 100 0.45 10 {mirror_gate cascode_gate diode_drain}
+mos XMcopy_cascode n 10 0.45 2 {discriminator_out copy_cascode_gate copy_drain}
+mos XMcopy_reference n 0.5 0.45 1 {copy_cascode_gate copy_cascode_gate copy_foot}
+end_group
+end_row
+
+# common gate and the pmos of the drain regulation, each well on its own net
+row 16
+group n in
+mos XMcg p 300 0.4 30 {mirror_gate cg_gate in}
+end_group
+group n sense_diode
+mos XMsense_diode p 16 4 1 {vss diode_drain sense_diode}
+end_group
+group n sense_output
+mos XMsense_output p 8 2 1 {vss integrator_out sense_output}
+end_group
+group n common
+mos XMcommon_follower p 20 0.45 2 {vss follower_gate common}
+end_group
+group n vdda
+mos XMsense_diode_source p 12 4 1 {sense_diode pmos_bias vdda}
+mos XMsense_output_source p 12 4 1 {sense_output pmos_bias vdda}
+mos XMregulation_load p 3 1 1 {drain_amplifier_out regulation_mirror vdda}
+mos XMregulation_mirror p 3 1 1 {regulation_mirror regulation_mirror vdda}
+mos XMcopy_reference_source p 3 1 1 {copy_cascode_gate pmos_bias vdda}
+mos XMcascode_bias_source p 6 1 1 {cascode_bias pmos_bias vdda}
+end_group
+end_row
+
+# input source and amplifier loads
+row 12
+group n vdda
+mos XMsource p 240 4 24 {in source_gate source_top}
+mos XMload_in p 96 1 8 {load_in load_bias load_in_top}
+mos XMload_ref p 96 1 8 {load_ref load_bias load_ref_top}
+end_group
+end_row
+
+# amplifier tail, sinks and drain regulation amplifier
+row 14
+group p vss
+mos XMtail n 240 2 30 {tail ibias vss}
+mos XMregulation_tail n 4 2 1 {regulation_tail ibias vss}
+mos XMregulation_diode n 10 1 1 {drain_amplifier_out sense_diode regulation_tail}
+mos XMregulation_output n 10 1 1 {regulation_mirror sense_output regulation_tail}
+mos XMshifter n 4 1 1 {vdda shifter_gate follower_gate}
+mos XMshifter_sink n 4 2 1 {follower_gate ibias vss}
+end_group
+end_row
+
+# regulation pair as a cross-coupled quad over two rows
+# Each half row holds one device's larger part and the other's smaller part,
+# so both centroids fall on the same column.
+set pair {150 0.45 15}
+proc pair_half {first second} {
+    global pair
+    lassign $pair w l nf
+    set major [expr {($nf + 1) / 2}]
+    set minor [expr {$nf - $major}]
+    set wf [expr {double($w) / $nf}]
+    mos [lindex $first 0]_$major n [expr {$wf * $major}] $l $major [lindex $first 1]
+    mos [lindex $second 0]_$minor n [expr {$wf * $minor}] $l $minor [lindex $second 1]
+}
+
+row 14
+group p vss
+pair_half {XMin {drain_in in tail}} {XMref {drain_ref vref tail}}
+mos XMin_cascode n 20 0.45 2 {load_in cascode_bias drain_in}
+mos XMref_cascode n 20 0.45 2 {load_ref cascode_bias drain_ref}
+mos XMfollower n 60 0.45 6 {vdda load_in amplifier_out}
+mos XMfollower_sink n 120 2 15 {amplifier_out ibias vss}
+end_group
+end_row
+
+row 8
+group p vss
+pair_half {XMref {drain_ref vref tail}} {XMin {drain_in in tail}}
+end_group
+end_row
+
+# resistors and the regulation capacitor
+row 14
+group p vss
+res XRsource 4 23 1 {vdda source_top}
+res XRload_in_top 6 22.3 1 {vdda load_in_top}
+res XRload_ref_top 6 22.3 1 {vdda load_ref_top}
+res XRload_in 1 42 2 {load_in common}
+res XRload_ref 1 42 2 {load_ref common}
+res XRcascode_bias 0.5 76 4 {cascode_bias common}
+res XRcopy_foot 0.5 200 8 {copy_foot vss}
+end_group
+mim XCregulation 18 18 {drain_amplifier_out vss}
+end_row
+
+finish {in vref integrator_out discriminator_out amplifier_out cg_gate drain_amplifier_out
+    cascode_gate shifter_gate common ibias pmos_bias load_bias source_gate vdda vss}
+
+select top cell
+set bbox [box values]
+puts "input_buffer [format %.2f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]] x [format %.2f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]] um"
+file mkdir build/layout
+gds write build/layout/input_buffer.gds
+quit -noprompt
