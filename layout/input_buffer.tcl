@@ -3,12 +3,13 @@ snap internal
 units microns
 load input_buffer -silent
 
-# Wiring plan. Devices sit in rows, each row in its own tie ring. Every
+# Wiring plan. Devices sit in rows, each row in its own tie rings. Every
 # terminal is strapped on metal3 over the device and dropped on metal4 to a
-# channel of horizontal metal5 tracks under the row, one track a net. Nets in
-# more than one channel meet on metal4 trunks right of the rows.
+# channel of horizontal metal5 tracks under the row, or over it for a row
+# facing up, one track a net. Two rows facing each other share a channel.
+# Nets in more than one channel meet on metal4 trunks right of the rows.
 
-set pitch 0.6
+set pitch 0.7
 set trunk_pitch 0.8
 set chan 0
 set y 0.0
@@ -49,9 +50,8 @@ proc pad {layer x y} {
 }
 
 proc drop {x y net} {
-    global drops chan
     via 3 $x $y
-    lappend drops($chan) [list $net $x $y]
+    drop_low $x $y $net
 }
 
 # metal1 point up to a metal4 drop
@@ -85,8 +85,9 @@ proc generated {cell generator params} {
 
 # rows and tie rings
 
-proc row {ntracks} {
-    global y chan base cursor row_top pitch
+proc row {ntracks {direction down}} {
+    global y chan base cursor row_top pitch facing
+    set facing $direction
     incr chan
     set tracks_top [expr {$y + 0.5 + $ntracks * $pitch}]
     set ::channel_top($chan) $tracks_top
@@ -114,7 +115,7 @@ proc end_row {} {
     foreach g $groups {
         lassign $g kind net x1 x2
         set y1 [expr {$base - 1.3}]
-        set y2 [expr {$row_top + 0.9}]
+        set y2 [expr {$row_top + 1.3}]
         set params [dict merge $sg13g2::ruleset [dict create full_metal 1 rlcov 100 tbcov 100 diff_width 0.9]]
         if {$kind == "p"} {
             dict set params plus_diff_type hvpsd
@@ -129,11 +130,11 @@ proc end_row {} {
         box values [fmt [expr {($x1 + $x2) / 2.0}]] [fmt [expr {($y1 + $y2) / 2.0}]] \
             [fmt [expr {($x1 + $x2) / 2.0}]] [fmt [expr {($y1 + $y2) / 2.0}]]
         kit sg13g2::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
-        tap [expr {$x1 + 0.6}] $y1 $net
+        tap [expr {$x1 + 0.6}] [expr {$::facing == "up" ? $y2 : $y1}] $net
         if {$x2 > $right} { set right $x2 }
     }
     set groups {}
-    set y [expr {$row_top + 2.2}]
+    set y [expr {$row_top + 2.6}]
 }
 
 # transistors, given with the schematic's total width and finger count
@@ -142,7 +143,7 @@ proc mos {name kind w l nf nets {gap 0.8}} {
     global cursor base row_top
     set wf [expr {double($w) / $nf}]
     set cell [generated [string map {. p} "${kind}mos_${wf}_${l}_${nf}"] sg13_hv_${kind}mos \
-        [list w $wf l $l nf $nf conn_gates 1 viagate 0 doports 0]]
+        [list w $wf l $l nf $nf conn_gates 1 viagate 0 viadrn -45 viasrc +45 doports 0]]
     set dx [expr {$l + 0.38}]
     set hx [expr {$nf * $dx / 2.0 + 0.15}]
     set hy [expr {$wf / 2.0 + 0.37}]
@@ -173,12 +174,13 @@ proc mos {name kind w l nf nets {gap 0.8}} {
         foreach x [concat $dlist $slist] { rect m2 [expr {$x - 0.1}] [expr {$cy - 0.4}] [expr {$x + 0.1}] [expr {$cy + 0.4}] }
     }
 
-    # gate, from the bottom poly contacts down to a via stack
+    # gate, from the poly contacts on the channel's side to a via stack
     set finger [expr {$nf >= 3 ? 2 : 0}]
     set xg [expr {$x0 + $finger * $dx + $dx / 2.0}]
-    set yg [expr {$cy - $wf / 2.0 - 0.22}]
-    rect m1 [expr {$xg - 0.15}] [expr {$yg - 0.75}] [expr {$xg + 0.15}] $yg
-    tap $xg [expr {$yg - 0.55}] $gate
+    set side [expr {$::facing == "up" ? 1 : -1}]
+    set yg [expr {$cy + $side * ($wf / 2.0 + 0.22)}]
+    rect m1 [expr {$xg - 0.15}] $yg [expr {$xg + 0.15}] [expr {$yg + $side * 0.75}]
+    tap $xg [expr {$yg + $side * 0.55}] $gate
 }
 
 proc strap {xs y net} {
@@ -260,34 +262,83 @@ proc mim {name w l nets} {
 
 # a drop that starts on metal4 already
 proc drop_low {x y net} {
-    global drops chan
-    lappend drops($chan) [list $net $x $y]
+    global drops chan facing
+    lappend drops([expr {$facing == "up" ? $chan + 1 : $chan}]) [list $net $x $y]
 }
 
 # channels and trunks
 
 proc finish {ports} {
-    global drops chan channel_top pitch trunk_pitch right
+    global drops chan channel_top capacity pitch trunk_pitch right
     set spans {}
     for {set c 1} {$c <= $chan} {incr c} {
         if {![info exists drops($c)]} continue
-        set nets {}
-        foreach d $drops($c) { set net [lindex $d 0]; if {[lsearch -exact $nets $net] < 0} { lappend nets $net } }
-        if {[llength $nets] > $::capacity($c)} { puts stderr "channel $c needs [llength $nets] tracks" }
+
+        set joints {}
+
+        # tracks of the row above on top, those of the row below under them
+        set middle [expr {$channel_top($c) - $capacity($c) * $pitch / 2.0}]
+        set keys {}
+        foreach part {above below} {
+            foreach d $drops($c) {
+                lassign $d net x yd
+                if {($yd > $middle) != ($part == "above")} continue
+                if {[lsearch -exact $keys [list $net $part]] < 0} { lappend keys [list $net $part] }
+            }
+        }
+        if {[llength $keys] > $capacity($c)} { puts stderr "channel $c needs [llength $keys] tracks" }
         set i 0
-        foreach net $nets {
+        array unset level
+        foreach key $keys {
+            lassign $key net part
             set yt [expr {$channel_top($c) - 0.3 - $i * $pitch}]
+            set level($net,$part) $yt
             set xs {}
             foreach d $drops($c) {
                 lassign $d n x yd
-                if {$n != $net} continue
-                rect m4 [expr {$x - 0.1}] [expr {$yt - 0.145}] [expr {$x + 0.1}] $yd
+                if {$n != $net || ($yd > $middle) != ($part == "above")} continue
+                rect m4 [expr {$x - 0.1}] [expr {min($yd, $yt - 0.145)}] [expr {$x + 0.1}] [expr {max($yd, $yt + 0.145)}]
                 via 4 $x $yt
                 lappend xs $x
             }
             set xs [lsort -real $xs]
-            lappend spans [list $net $c $yt [lindex $xs 0] [lindex $xs end]]
+            set span([llength $spans]) [list [lindex $xs 0] [lindex $xs end]]
+            set slot($net,$part) [llength $spans]
+            lappend spans [list $net $c $yt]
             incr i
+        }
+
+        # a net on both sides is joined across the channel where no drop passes
+        foreach key $keys {
+            lassign $key net part
+            if {$part != "above" || ![info exists level($net,below)]} continue
+            set xs {}
+            foreach d $drops($c) { if {[lindex $d 0] == $net} { lappend xs [lindex $d 1] } }
+            set xs [lsort -real $xs]
+            set centre [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+            set best ""
+            set taken {}
+            foreach d $drops($c) { lappend taken [lindex $d 1] }
+            foreach x $joints { lappend taken $x }
+            for {set step 0} {$step < 4000} {incr step} {
+                set x [expr {$centre + ($step % 2 ? 1 : -1) * ($step / 2) * 0.05}]
+                set free 1
+                foreach other $taken {
+                    if {abs($other - $x) < 0.55} { set free 0; break }
+                }
+                if {$free} { set best $x; break }
+            }
+            if {$best == ""} { puts stderr "channel $c: no column to join $net"; continue }
+            set ylow $level($net,below)
+            set yhigh $level($net,above)
+            rect m4 [expr {$best - 0.15}] [expr {$ylow - 0.2}] [expr {$best + 0.15}] [expr {$yhigh + 0.2}]
+            via 4 $best $ylow
+            via 4 $best $yhigh
+            lappend joints $best
+            foreach part {above below} {
+                lassign $span($slot($net,$part)) x1 x2
+                set span($slot($net,$part)) [list [expr {min($x1, $best)}] [expr {max($x2, $best)}]]
+            }
         }
     }
 
@@ -295,17 +346,19 @@ proc finish {ports} {
     set multi {}
     foreach s $spans {
         set net [lindex $s 0]
-        set count 0
-        foreach t $spans { if {[lindex $t 0] == $net} { incr count } }
-        if {$count > 1 && [lsearch -exact $multi $net] < 0} { lappend multi $net }
+        set channels {}
+        foreach t $spans { if {[lindex $t 0] == $net && [lsearch $channels [lindex $t 1]] < 0} { lappend channels [lindex $t 1] } }
+        if {[llength $channels] > 1 && [lsearch -exact $multi $net] < 0} { lappend multi $net }
     }
     set j 0
     foreach net $multi {
         set xt [expr {$right + 2.0 + $j * $trunk_pitch}]
         set ys {}
+        set seen {}
         foreach s $spans {
-            lassign $s n c yt x1 x2
-            if {$n != $net} continue
+            lassign $s n c yt
+            if {$n != $net || [lsearch $seen $c] >= 0} continue
+            lappend seen $c
             lappend ys $yt
             via 4 $xt $yt
         }
@@ -314,9 +367,14 @@ proc finish {ports} {
         set trunk($net) $xt
         incr j
     }
+    set seen {}
+    set k 0
     foreach s $spans {
-        lassign $s net c yt x1 x2
-        if {[info exists trunk($net)]} { set x2 $trunk($net) }
+        lassign $s net c yt
+        lassign $span($k) x1 x2
+        incr k
+        if {[info exists trunk($net)] && [lsearch $seen "$net $c"] < 0} { set x2 $trunk($net) }
+        lappend seen "$net $c"
         if {$x2 < $x1 + 1.0} { set x2 [expr {$x1 + 1.0}] }
         rect m5 [expr {$x1 - 0.2}] [expr {$yt - 0.15}] [expr {$x2 + 0.2}] [expr {$yt + 0.15}]
         set label_x($net) [expr {$x1 - 0.15}]
@@ -332,7 +390,7 @@ proc finish {ports} {
 # mirror diode, copies and their cascodes
 # Units in a row, mirrored about the centre integrator unit, with a dummy at
 # each end. The integrator copy runs in three strings of three.
-row 16
+row 0 up
 group p vss
 set half {c d i c d i c d i c d i c d}
 set order [concat $half i [lreverse $half]]
@@ -364,7 +422,7 @@ end_group
 end_row
 
 # common gate and the pmos of the drain regulation, each well on its own net
-row 16
+row 32
 group n in
 mos XMcg p 300 0.4 30 {mirror_gate cg_gate in}
 end_group
@@ -388,7 +446,7 @@ end_group
 end_row
 
 # input source and amplifier loads
-row 12
+row 6 up
 group n vdda
 mos XMsource p 240 4 24 {in source_gate source_top}
 mos XMload_in p 96 1 8 {load_in load_bias load_in_top}
@@ -397,7 +455,7 @@ end_group
 end_row
 
 # amplifier tail, sinks and drain regulation amplifier
-row 14
+row 22
 group p vss
 mos XMtail n 240 2 30 {tail ibias vss}
 mos XMregulation_tail n 4 2 1 {regulation_tail ibias vss}
@@ -422,7 +480,7 @@ proc pair_half {first second} {
     mos [lindex $second 0]_$minor n [expr {$wf * $minor}] $l $minor [lindex $second 1]
 }
 
-row 14
+row 0 up
 group p vss
 pair_half {XMin {drain_in in tail}} {XMref {drain_ref vref tail}}
 mos XMin_cascode n 20 0.45 2 {load_in cascode_bias drain_in}
@@ -432,14 +490,14 @@ mos XMfollower_sink n 120 2 15 {amplifier_out ibias vss}
 end_group
 end_row
 
-row 8
+row 20
 group p vss
 pair_half {XMref {drain_ref vref tail}} {XMin {drain_in in tail}}
 end_group
 end_row
 
 # resistors and the regulation capacitor
-row 14
+row 12
 group p vss
 res XRsource 4 23 1 {vdda source_top}
 res XRload_in_top 6 22.3 1 {vdda load_in_top}
