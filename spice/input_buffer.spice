@@ -87,13 +87,4 @@ XMshifter_sink follower_gate ibias vss vss sg13_hv_nmos w=4u l=2u
 XMcascode_bias_source cascode_bias pmos_bias vdda vdda sg13_hv_pmos w=6u l=1u
 XRcascode_bias cascode_bias common vss rppd w=0.5u l=76u $ 0.4 V above the common node
 
-* wire estimates
-Cwire_mirror_gate mirror_gate vss 20f
-Cwire_diode_drain diode_drain vss 10f
-Cwire_copy_drain copy_drain vss 5f
-Cwire_discriminator_out discriminator_out vss 5f
-Cwire_cg_gate cg_gate vss 10f
-Cwire_load_in load_in vss 3f
-Cwire_drain_in drain_in vss 3f
-
 .ends input_buffer
