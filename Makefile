@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/frontend.toml
 
-.PHONY: all rtl logic-bench check unit signoff demo clean
+.PHONY: all rtl layout layout-plot logic-bench check unit signoff demo clean
 
 all: rtl
 
@@ -15,13 +15,25 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/input_buffer.gds
+
+build/layout/input_buffer.gds: layout/input_buffer.tcl layout/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_buffer.tcl
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+layout-plot: build/layout/input_buffer.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/input_buffer_layout.png
+
 logic-bench: build/rtl/sequencer_tb.vvp
 	vvp -n $<
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 check: unit signoff
