@@ -445,17 +445,32 @@ mos XMcascode_bias_source p 6 1 1 {cascode_bias pmos_bias vdda}
 end_group
 end_row
 
-# input source and amplifier loads
-row 6 up
+# one of several equal parts of a device, for devices longer than a row
+proc mos_part {name kind size nets part parts} {
+    lassign $size w l nf
+    set fingers [expr {$nf / $parts}]
+    mos ${name}_$part $kind [expr {double($w) * $fingers / $nf}] $l $fingers $nets
+}
+
+# input source, in two rows
+set source {240 4 24}
+row 6
 group n vdda
-mos XMsource p 240 4 24 {in source_gate source_top}
-mos XMload_in p 96 1 8 {load_in load_bias load_in_top}
-mos XMload_ref p 96 1 8 {load_ref load_bias load_ref_top}
+mos_part XMsource p $source {in source_gate source_top} 1 2
+end_group
+group p vss
+res XRsource 4 23 1 {vdda source_top}
 end_group
 end_row
 
-# amplifier tail, sinks and drain regulation amplifier
-row 22
+row 0 up
+group n vdda
+mos_part XMsource p $source {in source_gate source_top} 2 2
+end_group
+end_row
+
+# amplifier tail, shifter and drain regulation amplifier
+row 24
 group p vss
 mos XMtail n 240 2 30 {tail ibias vss}
 mos XMregulation_tail n 4 2 1 {regulation_tail ibias vss}
@@ -483,6 +498,19 @@ proc pair_half {first second} {
 row 0 up
 group p vss
 pair_half {XMin {drain_in in tail}} {XMref {drain_ref vref tail}}
+end_group
+end_row
+
+row 14
+group p vss
+pair_half {XMref {drain_ref vref tail}} {XMin {drain_in in tail}}
+end_group
+end_row
+
+# cascodes, follower and loads around one channel, which keeps the
+# amplifier output node short
+row 0 up
+group p vss
 mos XMin_cascode n 20 0.45 2 {load_in cascode_bias drain_in}
 mos XMref_cascode n 20 0.45 2 {load_ref cascode_bias drain_ref}
 mos XMfollower n 60 0.45 6 {vdda load_in amplifier_out}
@@ -490,20 +518,22 @@ mos XMfollower_sink n 120 2 15 {amplifier_out ibias vss}
 end_group
 end_row
 
-row 20
+row 24
+group n vdda
+mos XMload_in p 96 1 8 {load_in load_bias load_in_top}
+mos XMload_ref p 96 1 8 {load_ref load_bias load_ref_top}
+end_group
 group p vss
-pair_half {XMref {drain_ref vref tail}} {XMin {drain_in in tail}}
+res XRload_in_top 6 22.3 1 {vdda load_in_top}
+res XRload_in 1 42 2 {load_in common}
+res XRload_ref 1 42 2 {load_ref common}
+res XRload_ref_top 6 22.3 1 {vdda load_ref_top}
 end_group
 end_row
 
-# resistors and the regulation capacitor
-row 12
+# bias resistors and the regulation capacitor
+row 10
 group p vss
-res XRsource 4 23 1 {vdda source_top}
-res XRload_in_top 6 22.3 1 {vdda load_in_top}
-res XRload_ref_top 6 22.3 1 {vdda load_ref_top}
-res XRload_in 1 42 2 {load_in common}
-res XRload_ref 1 42 2 {load_ref common}
 res XRcascode_bias 0.5 76 4 {cascode_bias common}
 res XRcopy_foot 0.5 200 8 {copy_foot vss}
 end_group
