@@ -343,6 +343,9 @@ proc finish {ports} {
     }
 
     # trunks for nets met in more than one channel
+    foreach c [array names drops] {
+        foreach d $drops($c) { if {[lindex $d 1] > $right} { set right [lindex $d 1] } }
+    }
     set multi {}
     foreach s $spans {
         set net [lindex $s 0]
@@ -373,7 +376,10 @@ proc finish {ports} {
         lassign $s net c yt
         lassign $span($k) x1 x2
         incr k
-        if {[info exists trunk($net)] && [lsearch $seen "$net $c"] < 0} { set x2 $trunk($net) }
+        if {[info exists trunk($net)] && [lsearch $seen "$net $c"] < 0} {
+            set x1 [expr {min($x1, $trunk($net))}]
+            set x2 [expr {max($x2, $trunk($net))}]
+        }
         lappend seen "$net $c"
         if {$x2 < $x1 + 1.0} { set x2 [expr {$x1 + 1.0}] }
         rect m5 [expr {$x1 - 0.2}] [expr {$yt - 0.15}] [expr {$x2 + 0.2}] [expr {$yt + 0.15}]
@@ -389,7 +395,8 @@ proc finish {ports} {
 
 # mirror diode, copies and their cascodes
 # Units in a row, mirrored about the centre integrator unit, with a dummy at
-# each end. The integrator copy runs in three strings of three.
+# each end. The integrator copy runs in three strings of three, whose top
+# units sit at the centre and at both ends, so the output wire is symmetric.
 row 0 up
 group p vss
 set half {c d i c d i c d i c d i c d}
@@ -400,7 +407,7 @@ set strings {
     {integrator_out copy_upper2} {copy_upper2 copy_lower2} {copy_lower2 vss}
     {integrator_out copy_upper3} {copy_upper3 copy_lower3} {copy_lower3 vss}
 }
-set integrator_units {1 4 7 2 5 8 3 6 9}
+set integrator_units {1 2 3 6 4 5 9 8 7}
 mos XMdummy_left n 8 1 1 {vss vss vss}
 foreach unit $order {
     set k [incr count($unit)]
@@ -452,15 +459,18 @@ proc mos_part {name kind size nets part parts} {
     mos ${name}_$part $kind [expr {double($w) * $fingers / $nf}] $l $fingers $nets
 }
 
-# input source, in two rows
+# input source in two rows, with the bias resistors and the regulation capacitor
 set source {240 4 24}
-row 6
+row 10
 group n vdda
 mos_part XMsource p $source {in source_gate source_top} 1 2
 end_group
 group p vss
 res XRsource 4 23 1 {vdda source_top}
+res XRcascode_bias 0.5 76 4 {cascode_bias common}
+res XRcopy_foot 0.5 200 8 {copy_foot vss}
 end_group
+mim XCregulation 18 18 {drain_amplifier_out vss}
 end_row
 
 row 0 up
@@ -481,9 +491,10 @@ mos XMshifter_sink n 4 2 1 {follower_gate ibias vss}
 end_group
 end_row
 
-# regulation pair as a cross-coupled quad over two rows
+# regulation pair as a cross-coupled quad over two rows facing one channel
 # Each half row holds one device's larger part and the other's smaller part,
-# so both centroids fall on the same column.
+# so both centroids fall on the same column. The cascodes, follower and
+# loads face the same channel, which keeps the amplifier output node short.
 set pair {150 0.45 15}
 proc pair_half {first second} {
     global pair
@@ -498,19 +509,6 @@ proc pair_half {first second} {
 row 0 up
 group p vss
 pair_half {XMin {drain_in in tail}} {XMref {drain_ref vref tail}}
-end_group
-end_row
-
-row 14
-group p vss
-pair_half {XMref {drain_ref vref tail}} {XMin {drain_in in tail}}
-end_group
-end_row
-
-# cascodes, follower and loads around one channel, which keeps the
-# amplifier output node short
-row 0 up
-group p vss
 mos XMin_cascode n 20 0.45 2 {load_in cascode_bias drain_in}
 mos XMref_cascode n 20 0.45 2 {load_ref cascode_bias drain_ref}
 mos XMfollower n 60 0.45 6 {vdda load_in amplifier_out}
@@ -518,7 +516,10 @@ mos XMfollower_sink n 120 2 15 {amplifier_out ibias vss}
 end_group
 end_row
 
-row 24
+row 28
+group p vss
+pair_half {XMref {drain_ref vref tail}} {XMin {drain_in in tail}}
+end_group
 group n vdda
 mos XMload_in p 96 1 8 {load_in load_bias load_in_top}
 mos XMload_ref p 96 1 8 {load_ref load_bias load_ref_top}
@@ -529,15 +530,6 @@ res XRload_in 1 42 2 {load_in common}
 res XRload_ref 1 42 2 {load_ref common}
 res XRload_ref_top 6 22.3 1 {vdda load_ref_top}
 end_group
-end_row
-
-# bias resistors and the regulation capacitor
-row 10
-group p vss
-res XRcascode_bias 0.5 76 4 {cascode_bias common}
-res XRcopy_foot 0.5 200 8 {copy_foot vss}
-end_group
-mim XCregulation 18 18 {drain_amplifier_out vss}
 end_row
 
 finish {in vref integrator_out discriminator_out amplifier_out cg_gate drain_amplifier_out
