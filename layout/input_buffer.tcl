@@ -10,6 +10,7 @@ load input_buffer -silent
 # Nets in more than one channel meet on metal4 trunks right of the rows.
 
 set pitch 0.7
+set fast {mirror_gate copy_drain diode_drain discriminator_out integrator_out load_in amplifier_out cg_gate}
 set trunk_pitch 0.8
 set chan 0
 set y 0.0
@@ -278,13 +279,20 @@ proc finish {ports} {
 
         # tracks of the row above on top, those of the row below under them
         set middle [expr {$channel_top($c) - $capacity($c) * $pitch / 2.0}]
+        # fast nets on the tracks nearest their row
         set keys {}
         foreach part {above below} {
+            set nets {}
             foreach d $drops($c) {
                 lassign $d net x yd
                 if {($yd > $middle) != ($part == "above")} continue
-                if {[lsearch -exact $keys [list $net $part]] < 0} { lappend keys [list $net $part] }
+                if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
             }
+            set first {}
+            foreach net $::fast { if {[lsearch -exact $nets $net] >= 0} { lappend first $net } }
+            foreach net $nets { if {[lsearch -exact $first $net] < 0} { lappend first $net } }
+            if {$part == "below"} { set first [lreverse $first] }
+            foreach net $first { lappend keys [list $net $part] }
         }
         if {[llength $keys] > $capacity($c)} { puts stderr "channel $c needs [llength $keys] tracks" }
         set i 0
