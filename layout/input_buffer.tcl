@@ -15,7 +15,6 @@ set trunk_pitch 0.8
 set chan 0
 set y 0.0
 array set drops {}
-array set tracks {}
 set groups {}
 set right 0.0
 
@@ -99,7 +98,7 @@ proc row {ntracks {direction down}} {
 }
 
 proc group {kind net} {
-    global cursor groups group_start
+    global cursor groups
     set groups [linsert $groups end [list $kind $net $cursor]]
     set cursor [expr {$cursor + 1.0}]
 }
@@ -118,7 +117,7 @@ proc end_row {} {
         set y1 [expr {$base - 1.3}]
         set y2 [expr {$row_top + 1.3}]
         set params [dict merge $sg13g2::ruleset [dict create full_metal 1 rlcov 100 tbcov 100 diff_width 0.9]]
-        if {$kind == "p"} {
+        if {$kind == "substrate"} {
             dict set params plus_diff_type hvpsd
             dict set params plus_contact_type hvpsc
             dict set params sub_type psub
@@ -200,12 +199,10 @@ proc res_tap {x y net} {
 proc res {name w l nseg nets {gap 1.0}} {
     global cursor base row_top
     set ls [expr {double($l) / $nseg}]
+    global made
     set cell [generated [string map {. p} "rppd_${w}_${ls}"] rppd \
         [list w $w l $ls bar 0 guard 0 vias 0 doports 0]]
-    global made
-    lassign $made($cell) x1 y1 x2 y2
-    set hx $x2
-    set hy $y2
+    lassign $made($cell) x1 y1 hx hy
     set end [expr {$ls / 2.0 + 0.28}]
     set cy [expr {$base + $hy}]
     if {$cy + $hy > $row_top} { set row_top [expr {$cy + $hy}] }
@@ -238,9 +235,9 @@ proc res {name w l nseg nets {gap 1.0}} {
 
 proc mim {name w l nets} {
     global cursor base row_top
+    global made
     set cell [generated [string map {. p} "cmim_${w}_${l}"] cap_cmim [list w $w l $l doports 0]]
-    set hx [expr {$w / 2.0 + 0.6}]
-    set hy [expr {$l / 2.0 + 0.6}]
+    lassign $made($cell) x1 y1 hx hy
     set cx [expr {$cursor + $hx}]
     set cy [expr {$base + $hy}]
     place $cell $cx $cy
@@ -406,7 +403,7 @@ proc finish {ports} {
 # each end. The integrator copy runs in three strings of three, whose top
 # units sit at the centre and at both ends, so the output wire is symmetric.
 row 0 up
-group p vss
+group substrate vss
 set half {c d i c d i c d i c d i c d}
 set order [concat $half i [lreverse $half]]
 array set count {c 0 d 0 i 0}
@@ -438,19 +435,19 @@ end_row
 
 # common gate and the pmos of the drain regulation, each well on its own net
 row 32
-group n in
+group well in
 mos XMcg p 300 0.4 30 {mirror_gate cg_gate in}
 end_group
-group n sense_diode
+group well sense_diode
 mos XMsense_diode p 16 4 1 {vss diode_drain sense_diode}
 end_group
-group n sense_output
+group well sense_output
 mos XMsense_output p 8 2 1 {vss integrator_out sense_output}
 end_group
-group n common
+group well common
 mos XMcommon_follower p 20 0.45 2 {vss follower_gate common}
 end_group
-group n vdda
+group well vdda
 mos XMsense_diode_source p 12 4 1 {sense_diode pmos_bias vdda}
 mos XMsense_output_source p 12 4 1 {sense_output pmos_bias vdda}
 mos XMregulation_load p 3 1 1 {drain_amplifier_out regulation_mirror vdda}
@@ -470,10 +467,10 @@ proc mos_part {name kind size nets part parts} {
 # input source in two rows, with the bias resistors and the regulation capacitor
 set source {240 4 24}
 row 10
-group n vdda
+group well vdda
 mos_part XMsource p $source {in source_gate source_top} 1 2
 end_group
-group p vss
+group substrate vss
 res XRsource 4 23 1 {vdda source_top}
 res XRcascode_bias 0.5 76 4 {cascode_bias common}
 res XRcopy_foot 0.5 200 8 {copy_foot vss}
@@ -482,14 +479,14 @@ mim XCregulation 18 18 {drain_amplifier_out vss}
 end_row
 
 row 0 up
-group n vdda
+group well vdda
 mos_part XMsource p $source {in source_gate source_top} 2 2
 end_group
 end_row
 
 # amplifier tail, shifter and drain regulation amplifier
 row 24
-group p vss
+group substrate vss
 mos XMtail n 240 2 30 {tail ibias vss}
 mos XMregulation_tail n 4 2 1 {regulation_tail ibias vss}
 mos XMregulation_diode n 10 1 1 {drain_amplifier_out sense_diode regulation_tail}
@@ -515,7 +512,7 @@ proc pair_half {first second} {
 }
 
 row 0 up
-group p vss
+group substrate vss
 pair_half {XMin {drain_in in tail}} {XMref {drain_ref vref tail}}
 mos XMin_cascode n 20 0.45 2 {load_in cascode_bias drain_in}
 mos XMref_cascode n 20 0.45 2 {load_ref cascode_bias drain_ref}
@@ -525,14 +522,14 @@ end_group
 end_row
 
 row 28
-group p vss
+group substrate vss
 pair_half {XMref {drain_ref vref tail}} {XMin {drain_in in tail}}
 end_group
-group n vdda
+group well vdda
 mos XMload_in p 96 1 8 {load_in load_bias load_in_top}
 mos XMload_ref p 96 1 8 {load_ref load_bias load_ref_top}
 end_group
-group p vss
+group substrate vss
 res XRload_in_top 6 22.3 1 {vdda load_in_top}
 res XRload_in 1 42 2 {load_in common}
 res XRload_ref 1 42 2 {load_ref common}

@@ -12,7 +12,6 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.zoom_fit()
 
 # metal fills hide the devices at this size, so only the lower layers and the
 # top metal are drawn
@@ -23,7 +22,8 @@ while not layer.at_end():
     node.visible = (node.source_layer, node.source_datatype) in shown
     layer.next()
 
-width = 520
-box = view.box()
-height = int(width * box.height() / box.width())
+box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+height = 560
+width = int(height * box.width() / box.height())
+view.zoom_box(box)
 view.save_image(png, width, height)
