@@ -26,6 +26,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc via {n x y} {
+    set x [fmt $x]
+    set y [fmt $y]
     if {$n == 4} {
         # metal4 kept 0.2 wide, so drops can sit on a half finger pitch
         box values [fmt [expr {$x - 0.1}]] [fmt [expr {$y - 0.1}]] [fmt [expr {$x + 0.1}]] [fmt [expr {$y + 0.1}]]
@@ -320,7 +322,7 @@ proc finish {ports} {
             set xs {}
             foreach d $drops($c) { if {[lindex $d 0] == $net} { lappend xs [lindex $d 1] } }
             set xs [lsort -real $xs]
-            set centre [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+            set centre [expr {round(([lindex $xs 0] + [lindex $xs end]) * 10.0) / 20.0}]
             set best ""
             set taken {}
             foreach d $drops($c) { lappend taken [lindex $d 1] }
@@ -484,22 +486,9 @@ mos_part XMsource p $source {in source_gate source_top} 2 2
 end_group
 end_row
 
-# amplifier tail, shifter and drain regulation amplifier
-row 24
-group substrate vss
-mos XMtail n 240 2 30 {tail ibias vss}
-mos XMregulation_tail n 4 2 1 {regulation_tail ibias vss}
-mos XMregulation_diode n 10 1 1 {drain_amplifier_out sense_diode regulation_tail}
-mos XMregulation_output n 10 1 1 {regulation_mirror sense_output regulation_tail}
-mos XMshifter n 4 1 1 {vdda shifter_gate follower_gate}
-mos XMshifter_sink n 4 2 1 {follower_gate ibias vss}
-end_group
-end_row
-
-# regulation pair as a cross-coupled quad over two rows facing one channel
+# regulation pair as a cross-coupled quad over two rows placed back to back
 # Each half row holds one device's larger part and the other's smaller part,
-# so both centroids fall on the same column. The cascodes, follower and
-# loads face the same channel, which keeps the amplifier output node short.
+# so both centroids fall on the same column.
 set pair {150 0.45 15}
 proc pair_half {first second} {
     global pair
@@ -511,9 +500,24 @@ proc pair_half {first second} {
     mos [lindex $second 0]_$minor n [expr {$wf * $minor}] $l $minor [lindex $second 1]
 }
 
-row 0 up
+# first half of the pair, amplifier tail, shifter and drain regulation amplifier
+row 24
 group substrate vss
 pair_half {XMin {drain_in in tail}} {XMref {drain_ref vref tail}}
+mos XMtail n 240 2 30 {tail ibias vss}
+mos XMregulation_tail n 4 2 1 {regulation_tail ibias vss}
+mos XMregulation_diode n 10 1 1 {drain_amplifier_out sense_diode regulation_tail}
+mos XMregulation_output n 10 1 1 {regulation_mirror sense_output regulation_tail}
+mos XMshifter n 4 1 1 {vdda shifter_gate follower_gate}
+mos XMshifter_sink n 4 2 1 {follower_gate ibias vss}
+end_group
+end_row
+
+# second half of the pair, cascodes and follower, facing the loads across one
+# channel, which keeps the amplifier output node short
+row 0 up
+group substrate vss
+pair_half {XMref {drain_ref vref tail}} {XMin {drain_in in tail}}
 mos XMin_cascode n 20 0.45 2 {load_in cascode_bias drain_in}
 mos XMref_cascode n 20 0.45 2 {load_ref cascode_bias drain_ref}
 mos XMfollower n 60 0.45 6 {vdda load_in amplifier_out}
@@ -521,10 +525,7 @@ mos XMfollower_sink n 120 2 15 {amplifier_out ibias vss}
 end_group
 end_row
 
-row 28
-group substrate vss
-pair_half {XMref {drain_ref vref tail}} {XMin {drain_in in tail}}
-end_group
+row 22
 group well vdda
 mos XMload_in p 96 1 8 {load_in load_bias load_in_top}
 mos XMload_ref p 96 1 8 {load_ref load_bias load_ref_top}
