@@ -22,7 +22,7 @@ layout: build/layout/input_buffer.gds
 build/layout/input_buffer.gds: layout/input_buffer.tcl layout/extblock.py
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_buffer.tcl
-	klayout -zz -r layout/extblock.py -rd gds=$@
+	klayout -zz -r layout/extblock.py -rd source=build/layout/input_buffer_magic.gds -rd gds=$@
 
 layout-plot: build/layout/input_buffer.gds
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/input_buffer_layout.png

@@ -2,9 +2,10 @@
 # rule of Magic's own output style: the resistor's poly and body grown by 0.18 um.
 import klayout.db as db
 
+source = globals().get("source", "build/layout/input_buffer_magic.gds")
 gds = globals().get("gds", "build/layout/input_buffer.gds")
 layout = db.Layout()
-layout.read(gds)
+layout.read(source)
 poly = layout.layer(5, 0)
 resistor = layout.layer(128, 0)
 salicide_block = layout.layer(28, 0)

@@ -545,5 +545,5 @@ select top cell
 set bbox [box values]
 puts "input_buffer [format %.2f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]] x [format %.2f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]] um"
 file mkdir build/layout
-gds write build/layout/input_buffer.gds
+gds write build/layout/input_buffer_magic.gds
 quit -noprompt
