@@ -276,9 +276,9 @@ proc finish {ports} {
 
         set joints {}
 
-        # tracks of the row above on top, those of the row below under them
+        # tracks of the row above on top, those of the row below under them,
+        # with the fast nets nearest their row
         set middle [expr {$channel_top($c) - $capacity($c) * $pitch / 2.0}]
-        # fast nets on the tracks nearest their row
         set keys {}
         foreach part {above below} {
             set nets {}
