@@ -18,6 +18,11 @@ array set drops {}
 set groups {}
 set right 0.0
 
+proc fail {message} {
+    puts stderr "input_buffer: $message"
+    exit 1
+}
+
 proc fmt {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -293,7 +298,7 @@ proc finish {ports} {
             if {$part == "below"} { set first [lreverse $first] }
             foreach net $first { lappend keys [list $net $part] }
         }
-        if {[llength $keys] > $capacity($c)} { puts stderr "channel $c needs [llength $keys] tracks" }
+        if {[llength $keys] > $capacity($c)} { fail "channel $c needs [llength $keys] tracks" }
         set i 0
         array unset level
         foreach key $keys {
@@ -335,7 +340,7 @@ proc finish {ports} {
                 }
                 if {$free} { set best $x; break }
             }
-            if {$best == ""} { puts stderr "channel $c: no column to join $net"; continue }
+            if {$best == ""} { fail "channel $c has no free column to join $net" }
             set ylow $level($net,below)
             set yhigh $level($net,above)
             rect m4 [expr {$best - 0.15}] [expr {$ylow - 0.2}] [expr {$best + 0.15}] [expr {$yhigh + 0.2}]
@@ -394,7 +399,7 @@ proc finish {ports} {
         set label_y($net) $yt
     }
     foreach net $ports {
-        if {![info exists label_x($net)]} { puts stderr "port $net has no wire"; continue }
+        if {![info exists label_x($net)]} { fail "port $net has no wire" }
         box values [fmt $label_x($net)] [fmt $label_y($net)] [fmt $label_x($net)] [fmt $label_y($net)]
         label $net c m5
     }
