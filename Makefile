@@ -3,9 +3,9 @@ CONFIG = signoff/frontend.toml
 CONFIGS = $(sort $(wildcard signoff/*.toml))
 CHECKED = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl logic-bench check unit signoff demo clean crossings
+.PHONY: all rtl layout layout-plot logic-bench check unit signoff demo clean crossings
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/sequencer.vvp
 
@@ -17,13 +17,25 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/input_buffer.gds
+
+build/layout/input_buffer.gds: layout/input_buffer.tcl layout/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_buffer.tcl
+	klayout -zz -r layout/extblock.py -rd source=build/layout/input_buffer_magic.gds -rd gds=$@
+
+layout-plot: build/layout/input_buffer.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/input_buffer_layout.png
+
 logic-bench: build/rtl/sequencer_tb.vvp
 	vvp -n $<
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status
 
 check: unit signoff
@@ -36,5 +48,5 @@ demo: rtl
 clean:
 	rm -rf build
 
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) tb/crossings.py
