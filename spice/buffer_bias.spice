@@ -4,7 +4,7 @@
 XMbias ibias ibias vss vss sg13_hv_nmos w=8u l=2u $ 10 uA unit for every nmos sink
 XMpmos_reference pmos_bias ibias vss vss sg13_hv_nmos w=8u l=2u
 XMpmos_diode pmos_bias pmos_bias vdda vdda sg13_hv_pmos w=6u l=1u $ 10 uA unit, 0.3 V overdrive
-XCpmos_bias pmos_bias vdda cap_cmim w=57.7u l=57.7u $ 5 pF, keeps the chain's noise off the pmos sources above about 2 MHz
+XCpmos_bias vdda pmos_bias vdda vdda sg13_hv_pmos w=60u l=20u ng=3 $ 5 pF of thick oxide, keeps the chain's noise off the pmos sources above about 2 MHz
 
 * input source reference
 XMsource_sink source_reference ibias vss vss sg13_hv_nmos w=8u l=2u
@@ -22,7 +22,7 @@ XMfilter source_reference filter_gate source_gate source_reference sg13_hv_pmos 
 XMfilter_n_source filter_gate_n pmos_bias vdda vdda sg13_hv_pmos w=0.5u l=40u $ about 20 nA
 XMfilter_n_bias filter_gate_n filter_gate_n source_reference vss sg13_hv_nmos w=0.5u l=3u
 XMfilter_n source_reference filter_gate_n source_gate vss sg13_hv_nmos w=0.3u l=400u $ about 550 Mohm
-XCfilter source_gate vdda cap_cmim w=141u l=141u $ 30 pF
+XCfilter vdda source_gate vdda vdda sg13_hv_pmos w=280u l=25u ng=14 $ 30 pF of thick oxide, the gate sits about 1.6 V below vdda
 
 * start-up drive of the source gate, until ready
 * A reference leg of eight times the current at the same density drives the 30 pF directly,
@@ -47,7 +47,7 @@ XMfilter_bypass start_reference start source_gate vss sg13_hv_nmos w=4u l=0.45u
 XMload_bias_sink load_bias ibias vss vss sg13_hv_nmos w=8u l=2u
 XMload_bias load_bias load_bias load_bias_top vdda sg13_hv_pmos w=6u l=1u $ 1:16
 XRload_bias vdda load_bias_top vss rppd w=0.5u l=31u $ 16 kohm
-XCload_bias load_bias vdda cap_cmim w=57.7u l=57.7u $ 5 pF
+XCload_bias vdda load_bias vdda vdda sg13_hv_pmos w=60u l=20u ng=3 $ 5 pF of thick oxide
 
 * replica of the idle levels
 * The replica carries the amplifier output level through a follower and a common-gate copy, so the servo puts in at vref.
