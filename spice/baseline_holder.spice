@@ -16,8 +16,14 @@ XMfreeze_p freeze_b freeze vdda vdda sg13_hv_pmos w=1u l=0.4u
 * error transconductor
 * Both pair currents reach the output through 1:1 mirrors into a 20 pF capacitor, which sets the
 * 1 to 3 us loop time constant. The weak-inversion pair clips near 60 mV of error.
-XMpair_sense diode_sense error_input error_tail error_tail sg13_hv_pmos w=20u l=4u $ weak inversion, large against flicker
-XMpair_ref diode_ref vbl error_tail error_tail sg13_hv_pmos w=20u l=4u
+* Matched pmos followers lift both inputs by about 0.6 V, so the pair keeps its drains saturated
+* with the integrator output at 0 V and the loop cannot lock up there at power-up.
+XMshift_sense_source shifted_sense pbias vdda vdda sg13_hv_pmos w=1u l=10u $ 160 nA
+XMshift_sense vss error_input shifted_sense shifted_sense sg13_hv_pmos w=20u l=4u
+XMshift_ref_source shifted_ref pbias vdda vdda sg13_hv_pmos w=1u l=10u
+XMshift_ref vss vbl shifted_ref shifted_ref sg13_hv_pmos w=20u l=4u
+XMpair_sense diode_sense shifted_sense error_tail error_tail sg13_hv_pmos w=20u l=4u $ weak inversion, large against flicker
+XMpair_ref diode_ref shifted_ref error_tail error_tail sg13_hv_pmos w=20u l=4u
 XMdiode_sense diode_sense diode_sense vss vss sg13_hv_nmos w=2u l=20u $ low gm against the pair's
 XMdiode_ref diode_ref diode_ref vss vss sg13_hv_nmos w=2u l=20u
 XMsink_out error_out diode_ref vss vss sg13_hv_nmos w=2u l=20u
@@ -33,9 +39,9 @@ XChold vdda hold vdda vdda sg13_hv_pmos w=240u l=20u ng=12 $ 20 pF of thick oxid
 * 160 mV/us and keeps the loop's crossover below the soft reset's pole.
 XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMstart_p start ready vdda vdda sg13_hv_pmos w=1u l=0.4u
-XMsink_start sink_start diode_ref vss vss sg13_hv_nmos w=40u l=20u ng=4
+XMsink_start sink_start diode_ref vss vss sg13_hv_nmos w=2u l=1u $ short, so its gate barely loads the diode
 XMsink_switch error_out start sink_start vss sg13_hv_nmos w=1u l=0.45u
-XMsource_start source_start source_diode vdda vdda sg13_hv_pmos w=40u l=20u ng=4
+XMsource_start source_start source_diode vdda vdda sg13_hv_pmos w=2u l=1u
 XMsource_switch error_out ready source_start vdda sg13_hv_pmos w=1u l=0.4u
 
 * output transconductor

@@ -9,7 +9,8 @@ XCpmos_bias vdda pmos_bias vdda vdda sg13_hv_pmos w=60u l=20u ng=3 $ 5 pF of thi
 * input source reference
 XMsource_sink source_reference ibias vss vss sg13_hv_nmos w=8u l=2u
 XRsource_reference vdda reference_top vss rppd w=0.5u l=58u $ 30 kohm, 20x the source's
-XMsource_reference source_reference source_reference reference_top vdda sg13_hv_pmos w=12u l=4u $ 1:20
+XMreference_switch reference_switched vss reference_top vdda sg13_hv_pmos w=1u l=0.45u $ always on, matches the start leg's switch
+XMsource_reference source_reference source_reference reference_switched vdda sg13_hv_pmos w=12u l=4u $ 1:20
 
 * source gate filter
 * The gate reaches the reference through a pmos and an nmos of a few hundred Mohm, biased near
@@ -25,13 +26,13 @@ XMfilter_n source_reference filter_gate_n source_gate vss sg13_hv_nmos w=0.3u l=
 XCfilter vdda source_gate vdda vdda sg13_hv_pmos w=280u l=25u ng=14 $ 30 pF of thick oxide, the gate sits about 1.6 V below vdda
 
 * start-up drive of the source gate, until ready
-* A reference leg of eight times the current at the same density drives the 30 pF directly,
-* so the gate settles within about a microsecond and the filter takes over at the same level.
+* Eight more reference legs at the same density join the reference node, and the filter is
+* bypassed, so the 30 pF settles within about a microsecond. Off, the extra legs are cut at both
+* ends and the bypass joins two nodes at one level, so no leakage reaches the filtered gate.
 XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMstart_p start ready vdda vdda sg13_hv_pmos w=1u l=0.4u
 XMstart_sink start_sink ibias vss vss sg13_hv_nmos w=64u l=2u ng=8 $ 80 uA
-XMstart_enable start_reference start start_sink vss sg13_hv_nmos w=8u l=0.45u
-XMstart_reference start_reference start_reference start_top vdda sg13_hv_pmos w=96u l=4u ng=8 $ eight reference diodes
+XMstart_enable source_reference start start_sink vss sg13_hv_nmos w=8u l=0.45u
 XRstart_reference1 vdda start_top vss rppd w=0.5u l=58u
 XRstart_reference2 vdda start_top vss rppd w=0.5u l=58u
 XRstart_reference3 vdda start_top vss rppd w=0.5u l=58u
@@ -40,7 +41,10 @@ XRstart_reference5 vdda start_top vss rppd w=0.5u l=58u
 XRstart_reference6 vdda start_top vss rppd w=0.5u l=58u
 XRstart_reference7 vdda start_top vss rppd w=0.5u l=58u
 XRstart_reference8 vdda start_top vss rppd w=0.5u l=58u
-XMfilter_bypass start_reference start source_gate vss sg13_hv_nmos w=4u l=0.45u
+XMstart_switch start_switched ready start_top vdda sg13_hv_pmos w=8u l=0.45u ng=8 $ eight times the reference's switch
+XMstart_reference source_reference source_reference start_switched vdda sg13_hv_pmos w=96u l=4u ng=8 $ eight reference diodes
+XMstart_short start_switched start source_reference vdda sg13_hv_pmos w=1u l=0.45u $ ties the idle legs' sources, so no node floats
+XMfilter_bypass source_reference start source_gate vss sg13_hv_nmos w=4u l=0.45u
 
 * regulation amplifier load bias
 * The loads are degenerated, so their reference is degenerated in proportion.
