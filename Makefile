@@ -19,15 +19,18 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/input_buffer.gds
+LAYOUTS = input_buffer buffer_bias
 
-build/layout/input_buffer.gds: layout/input_buffer.tcl layout/extblock.py
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/devices.tcl layout/extblock.py
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_buffer.tcl
-	klayout -zz -r layout/extblock.py -rd source=build/layout/input_buffer_magic.gds -rd gds=$@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	klayout -zz -r layout/extblock.py -rd source=build/layout/$*_magic.gds -rd gds=$@
 
-layout-plot: build/layout/input_buffer.gds
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/input_buffer_layout.png
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/input_buffer.gds -rd png=doc/input_buffer_layout.png
+	klayout -zz -r layout/plot.py -rd gds=build/layout/buffer_bias.gds -rd png=doc/buffer_bias_layout.png -rd height=300
 
 logic-bench: build/rtl/sequencer_tb.vvp
 	vvp -n $<

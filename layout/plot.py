@@ -23,7 +23,7 @@ while not layer.at_end():
     layer.next()
 
 box = view.active_cellview().cell.dbbox().enlarged(2, 2)
-height = 560
+height = int(globals().get("height", 560))
 width = int(height * box.width() / box.height())
 view.zoom_box(box)
 view.save_image(png, width, height)
