@@ -149,11 +149,20 @@ proc end_row {} {
 proc mos {name kind w l nf nets {gap 0.8}} {
     global cursor base row_top
     set wf [expr {double($w) / $nf}]
+    set thin [expr {$wf < 0.5}]
+    set vias [expr {$thin ? {viadrn 0 viasrc 0} : {viadrn -45 viasrc +45}}]
     set cell [generated [string map {. p} "${kind}mos_${wf}_${l}_${nf}"] sg13_hv_${kind}mos \
-        [list w $wf l $l nf $nf conn_gates 1 viagate 0 viadrn -45 viasrc +45 doports 0]]
+        [concat [list w $wf l $l nf $nf conn_gates 1 viagate 0 doports 0] $vias]]
     set dx [expr {$l + 0.38}]
     set hx [expr {$nf * $dx / 2.0 + 0.15}]
     set hy [expr {$wf / 2.0 + 0.37}]
+    set short [expr {$nf == 1 && $dx < 0.83}]
+
+    # the outer drops of such a device, first in its ring, would meet the
+    # ring's own tap
+    if {($thin || $short) && [llength $::groups] > 0 && $cursor < [lindex $::groups end 2] + 1.5} {
+        set cursor [expr {$cursor + 0.6}]
+    }
     set cx [expr {$cursor + $hx}]
     set cy [expr {$base + $hy}]
     place $cell $cx $cy
@@ -168,6 +177,32 @@ proc mos {name kind w l nf nets {gap 0.8}} {
     for {set k 0} {$k <= $nf} {incr k} {
         if {$k % 2 == 0} { lappend dlist [expr {$x0 + $k * $dx}] } else { lappend slist [expr {$x0 + $k * $dx}] }
     }
+
+    # A finger under 0.5 um leaves no room for a via between the gate
+    # contacts, so both ends of such a device are brought out sideways on
+    # metal1 first.
+    if {$thin} {
+        if {$nf != 1} { fail "$name needs one finger" }
+        set x1 [expr {$x0 + $dx}]
+        set dlist [list [expr {$x0 - 0.45}]]
+        set slist [list [expr {$x1 + 0.45}]]
+        rect m1 [expr {$x0 - 0.595}] [expr {$cy - 0.105}] $x0 [expr {$cy + 0.105}]
+        rect m1 $x1 [expr {$cy - 0.105}] [expr {$x1 + 0.595}] [expr {$cy + 0.105}]
+        foreach x [concat $dlist $slist] {
+            box values [fmt [expr {$x - 0.1}]] [fmt [expr {$cy - 0.1}]] [fmt [expr {$x + 0.1}]] [fmt [expr {$cy + 0.1}]]
+            paint via1
+        }
+    }
+
+    # a single short finger puts its gate drop too near the others, so those
+    # leave the strap further out
+    set drain_drop ""
+    set source_drop ""
+    if {$short} {
+        set drain_drop [expr {[lindex $dlist 0] - 0.2}]
+        set source_drop [expr {[lindex $slist 0] + 0.2}]
+    }
+
     if {$wf >= 1.6} {
         set yd [expr {$cy + $wf / 4.0}]
         set ys [expr {$cy - $wf / 4.0}]
@@ -175,8 +210,8 @@ proc mos {name kind w l nf nets {gap 0.8}} {
         set yd $cy
         set ys $cy
     }
-    strap $dlist $yd $drain
-    strap $slist $ys $source
+    strap $dlist $yd $drain $drain_drop
+    strap $slist $ys $source $source_drop
     if {$wf < 1.6} {
         foreach x [concat $dlist $slist] { rect m2 [expr {$x - 0.1}] [expr {$cy - 0.4}] [expr {$x + 0.1}] [expr {$cy + 0.4}] }
     }
@@ -190,10 +225,13 @@ proc mos {name kind w l nf nets {gap 0.8}} {
     tap $xg [expr {$yg + $side * 0.55}] $gate
 }
 
-proc strap {xs y net} {
+proc strap {xs y net {xdrop ""}} {
     foreach x $xs { via 2 $x $y }
-    rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
-    drop [lindex $xs 0] $y $net
+    if {$xdrop == ""} { set xdrop [lindex $xs 0] }
+    set x1 [expr {min([lindex $xs 0], $xdrop) - 0.2}]
+    set x2 [expr {max([lindex $xs end], $xdrop) + 0.2}]
+    rect m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    drop $xdrop $y $net
 }
 
 proc res_tap {x y net} {
