@@ -14,7 +14,7 @@ end_group
 end_row
 
 # nmos half, between the two wells
-row 8
+row 7
 group substrate vss
 mos XMfilter_n n 0.3 400 1 {source_reference filter_gate_n source_gate}
 mos XMfilter_n_bias n 0.5 3 1 {filter_gate_n filter_gate_n source_reference}
@@ -30,7 +30,7 @@ end_group
 end_row
 
 # references, start-up, load bias, replica and servo
-row 32
+row 28
 group well vdda
 mos XCpmos_bias p 60 20 3 {vdda pmos_bias vdda}
 mos XCload_bias p 60 20 3 {vdda load_bias vdda}
