@@ -2,6 +2,7 @@ set top buffer_bias
 source layout/devices.tcl
 
 set fast {}
+set packing 1
 
 # pmos half of the source gate filter, in a well on the reference
 # The two 400 um gates set the width of the cell, so every other row is
@@ -30,7 +31,7 @@ end_group
 end_row
 
 # references, start-up, load bias, replica and servo
-row 28
+row 22
 group well vdda
 mos XCpmos_bias p 60 20 3 {vdda pmos_bias vdda}
 mos XCload_bias p 60 20 3 {vdda load_bias vdda}

@@ -336,32 +336,25 @@ proc finish {ports} {
             if {$part == "below"} { set first [lreverse $first] }
             foreach net $first { lappend keys [list $net $part] }
         }
-        if {[llength $keys] > $capacity($c)} { fail "channel $c needs [llength $keys] tracks" }
-        set i 0
-        array unset level
         foreach key $keys {
             lassign $key net part
-            set yt [expr {$channel_top($c) - 0.3 - $i * $pitch}]
-            set level($net,$part) $yt
             set xs {}
             foreach d $drops($c) {
                 lassign $d n x yd
                 if {$n != $net || ($yd > $middle) != ($part == "above")} continue
-                rect m4 [expr {$x - 0.1}] [expr {min($yd, $yt - 0.145)}] [expr {$x + 0.1}] [expr {max($yd, $yt + 0.145)}]
-                via 4 $x $yt
                 lappend xs $x
             }
             set xs [lsort -real $xs]
             set span([llength $spans]) [list [lindex $xs 0] [lindex $xs end]]
-            set slot($net,$part) [llength $spans]
-            lappend spans [list $net $c $yt]
-            incr i
+            set slot($net,$part,$c) [llength $spans]
+            lappend spans [list $net $c $part]
         }
+        set channel_keys($c) $keys
 
         # a net on both sides is joined across the channel where no drop passes
         foreach key $keys {
             lassign $key net part
-            if {$part != "above" || ![info exists level($net,below)]} continue
+            if {$part != "above" || ![info exists slot($net,below,$c)]} continue
             set xs {}
             foreach d $drops($c) { if {[lindex $d 0] == $net} { lappend xs [lindex $d 1] } }
             set xs [lsort -real $xs]
@@ -379,20 +372,16 @@ proc finish {ports} {
                 if {$free} { set best $x; break }
             }
             if {$best == ""} { fail "channel $c has no free column to join $net" }
-            set ylow $level($net,below)
-            set yhigh $level($net,above)
-            rect m4 [expr {$best - 0.15}] [expr {$ylow - 0.2}] [expr {$best + 0.15}] [expr {$yhigh + 0.2}]
-            via 4 $best $ylow
-            via 4 $best $yhigh
             lappend joints $best
+            set joint($net,$c) $best
             foreach part {above below} {
-                lassign $span($slot($net,$part)) x1 x2
-                set span($slot($net,$part)) [list [expr {min($x1, $best)}] [expr {max($x2, $best)}]]
+                lassign $span($slot($net,$part,$c)) x1 x2
+                set span($slot($net,$part,$c)) [list [expr {min($x1, $best)}] [expr {max($x2, $best)}]]
             }
         }
     }
 
-    # trunks for nets met in more than one channel
+    # trunks for nets met in more than one channel, right of every drop
     foreach c [array names drops] {
         foreach d $drops($c) { if {[lindex $d 1] > $right} { set right [lindex $d 1] } }
     }
@@ -405,36 +394,111 @@ proc finish {ports} {
     }
     set j 0
     foreach net $multi {
-        set xt [expr {$right + 2.0 + $j * $trunk_pitch}]
-        set ys {}
-        set seen {}
-        foreach s $spans {
-            lassign $s n c yt
-            if {$n != $net || [lsearch $seen $c] >= 0} continue
-            lappend seen $c
-            lappend ys $yt
-            via 4 $xt $yt
-        }
-        set ys [lsort -real $ys]
-        rect m4 [expr {$xt - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$xt + 0.15}] [expr {[lindex $ys end] + 0.2}]
-        set trunk($net) $xt
+        set trunk($net) [expr {$right + 2.0 + $j * $trunk_pitch}]
         incr j
     }
     set seen {}
     set k 0
     foreach s $spans {
-        lassign $s net c yt
+        lassign $s net c part
         lassign $span($k) x1 x2
-        incr k
         if {[info exists trunk($net)] && [lsearch $seen "$net $c"] < 0} {
             set x1 [expr {min($x1, $trunk($net))}]
             set x2 [expr {max($x2, $trunk($net))}]
+            set trunk_key($net,$c) $k
         }
         lappend seen "$net $c"
         if {$x2 < $x1 + 1.0} { set x2 [expr {$x1 + 1.0}] }
+        set span($k) [list $x1 $x2]
+        incr k
+    }
+
+    # Tracks are given in order, one a net, or with packing on, each net
+    # takes the first track whose nets end at least 1 um before it starts.
+    set packing [expr {[info exists ::packing] && $::packing}]
+    for {set c 1} {$c <= $chan} {incr c} {
+        if {![info exists channel_keys($c)]} continue
+        set keys $channel_keys($c)
+        foreach part {above below} {
+            set order {}
+            foreach key $keys { if {[lindex $key 1] == $part} { lappend order [lindex $key 0] } }
+            if {$part == "below"} { set order [lreverse $order] }
+            set used($part) {}
+            foreach net $order {
+                set k $slot($net,$part,$c)
+                lassign $span($k) x1 x2
+                set track 0
+                if {$packing} {
+                    while {$track < [llength $used($part)]} {
+                        set free 1
+                        foreach interval [lindex $used($part) $track] {
+                            lassign $interval u1 u2
+                            if {$x1 < $u2 + 1.0 && $u1 < $x2 + 1.0} { set free 0; break }
+                        }
+                        if {$free} break
+                        incr track
+                    }
+                } else {
+                    set track [llength $used($part)]
+                }
+                if {$track == [llength $used($part)]} { lappend used($part) {} }
+                lset used($part) $track [concat [lindex $used($part) $track] [list [list $x1 $x2]]]
+                set track_of($k) $track
+            }
+        }
+        set above [llength $used(above)]
+        set below [llength $used(below)]
+        if {$above + $below > $capacity($c)} { fail "channel $c needs [expr {$above + $below}] tracks" }
+        foreach key $keys {
+            lassign $key net part
+            set k $slot($net,$part,$c)
+            set i [expr {$part == "above" ? $track_of($k) : $above + $below - 1 - $track_of($k)}]
+            set level($k) [expr {$channel_top($c) - 0.3 - $i * $pitch}]
+        }
+    }
+
+    # drops, joints and trunks
+    set k 0
+    foreach s $spans {
+        lassign $s net c part
+        set yt $level($k)
+        set middle [expr {$channel_top($c) - $capacity($c) * $pitch / 2.0}]
+        foreach d $drops($c) {
+            lassign $d n x yd
+            if {$n != $net || ($yd > $middle) != ($part == "above")} continue
+            rect m4 [expr {$x - 0.1}] [expr {min($yd, $yt - 0.145)}] [expr {$x + 0.1}] [expr {max($yd, $yt + 0.145)}]
+            via 4 $x $yt
+        }
+        if {$part == "above" && [info exists joint($net,$c)]} {
+            set best $joint($net,$c)
+            set ylow $level($slot($net,below,$c))
+            rect m4 [expr {$best - 0.15}] [expr {$ylow - 0.2}] [expr {$best + 0.15}] [expr {$yt + 0.2}]
+            via 4 $best $ylow
+            via 4 $best $yt
+        }
+        incr k
+    }
+    foreach net $multi {
+        set xt $trunk($net)
+        set ys {}
+        for {set c 1} {$c <= $chan} {incr c} {
+            if {![info exists trunk_key($net,$c)]} continue
+            set yt $level($trunk_key($net,$c))
+            lappend ys $yt
+            via 4 $xt $yt
+        }
+        set ys [lsort -real $ys]
+        rect m4 [expr {$xt - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$xt + 0.15}] [expr {[lindex $ys end] + 0.2}]
+    }
+    set k 0
+    foreach s $spans {
+        lassign $s net c part
+        lassign $span($k) x1 x2
+        set yt $level($k)
         rect m5 [expr {$x1 - 0.2}] [expr {$yt - 0.15}] [expr {$x2 + 0.2}] [expr {$yt + 0.15}]
         set label_x($net) [expr {$x1 - 0.15}]
         set label_y($net) $yt
+        incr k
     }
     foreach net $ports {
         if {![info exists label_x($net)]} { fail "port $net has no wire" }
