@@ -41,7 +41,7 @@ XRstart_reference5 vdda start_top vss rppd w=0.5u l=58u
 XRstart_reference6 vdda start_top vss rppd w=0.5u l=58u
 XRstart_reference7 vdda start_top vss rppd w=0.5u l=58u
 XRstart_reference8 vdda start_top vss rppd w=0.5u l=58u
-XMstart_switch start_switched ready start_top vdda sg13_hv_pmos w=8u l=0.45u ng=8 $ eight times the reference's switch
+XMstart_switch start_switched ready start_top vdda sg13_hv_pmos w=8u l=0.45u $ eight times the reference's switch
 XMstart_reference source_reference source_reference start_switched vdda sg13_hv_pmos w=96u l=4u ng=8 $ eight reference diodes
 XMstart_short start_switched start source_reference vdda sg13_hv_pmos w=1u l=0.45u $ ties the idle legs' sources, so no node floats
 XMfilter_bypass source_reference start source_gate vss sg13_hv_nmos w=4u l=0.45u
