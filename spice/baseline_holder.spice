@@ -35,14 +35,15 @@ XMsource_out error_out source_diode vdda vdda sg13_hv_pmos w=2u l=20u
 XChold vdda hold vdda vdda sg13_hv_pmos w=240u l=20u ng=12 $ 20 pF of thick oxide, to vdda like the output gate, which keeps it inverted
 
 * start-up output mirrors, until ready
-* Twenty times the output current, with the pair at its own bias, slews 20 pF at about
-* 160 mV/us and keeps the loop's crossover below the soft reset's pole.
-XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMstart_p start ready vdda vdda sg13_hv_pmos w=1u l=0.4u
-XMsink_start sink_start diode_ref vss vss sg13_hv_nmos w=2u l=1u $ short, so its gate barely loads the diode
+* Extra output mirrors, with the pair at its own bias, slew 20 pF about twenty times faster
+* and keep the loop's crossover below the soft reset's pole. Both open on the same slow edge.
+XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=40u $ weak, with the gate load it takes about a microsecond
+XMstart_p start ready vdda vdda sg13_hv_pmos w=0.5u l=40u
+XCstart start vss vss vss sg13_hv_nmos w=10u l=10u $ 0.5 pF of thick oxide
+XMsink_start sink_start diode_ref vss vss sg13_hv_nmos w=8u l=4u $ shorter than the diode, so its gate loads the diode little
 XMsink_switch error_out start sink_start vss sg13_hv_nmos w=1u l=0.45u
-XMsource_start source_start source_diode vdda vdda sg13_hv_pmos w=2u l=1u
-XMsource_switch error_out ready source_start vdda sg13_hv_pmos w=1u l=0.4u
+XMsource_start source_start source_diode vdda vdda sg13_hv_pmos w=8u l=4u
+XMsource_switch source_start start error_out vss sg13_hv_nmos w=1u l=0.45u $ nmos like the sink's switch, so both open together
 
 * output transconductor
 XMcorrection correction hold correction_source correction_source sg13_hv_pmos w=16u l=8u $ own well, long against flicker

@@ -9,8 +9,7 @@ XCpmos_bias vdda pmos_bias vdda vdda sg13_hv_pmos w=60u l=20u ng=3 $ 5 pF of thi
 * input source reference
 XMsource_sink source_reference ibias vss vss sg13_hv_nmos w=8u l=2u
 XRsource_reference vdda reference_top vss rppd w=0.5u l=58u $ 30 kohm, 20x the source's
-XMreference_switch reference_switched vss reference_top vdda sg13_hv_pmos w=1u l=0.45u $ always on, matches the start leg's switch
-XMsource_reference source_reference source_reference reference_switched vdda sg13_hv_pmos w=12u l=4u $ 1:20
+XMsource_reference source_reference source_reference reference_top vdda sg13_hv_pmos w=12u l=4u $ 1:20
 
 * source gate filter
 * The gate reaches the reference through a pmos and an nmos of a few hundred Mohm, biased near
@@ -25,26 +24,14 @@ XMfilter_n_bias filter_gate_n filter_gate_n source_reference vss sg13_hv_nmos w=
 XMfilter_n source_reference filter_gate_n source_gate vss sg13_hv_nmos w=0.3u l=400u $ about 550 Mohm
 XCfilter vdda source_gate vdda vdda sg13_hv_pmos w=280u l=25u ng=14 $ 30 pF of thick oxide, the gate sits about 1.6 V below vdda
 
-* start-up drive of the source gate, until ready
-* Eight more reference legs at the same density join the reference node, and the filter is
-* bypassed, so the 30 pF settles within about a microsecond. Off, the extra legs are cut at both
-* ends and the bypass joins two nodes at one level, so no leakage reaches the filtered gate.
-XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMstart_p start ready vdda vdda sg13_hv_pmos w=1u l=0.4u
-XMstart_sink start_sink ibias vss vss sg13_hv_nmos w=64u l=2u ng=8 $ 80 uA
-XMstart_enable source_reference start start_sink vss sg13_hv_nmos w=8u l=0.45u
-XRstart_reference1 vdda start_top vss rppd w=0.5u l=58u
-XRstart_reference2 vdda start_top vss rppd w=0.5u l=58u
-XRstart_reference3 vdda start_top vss rppd w=0.5u l=58u
-XRstart_reference4 vdda start_top vss rppd w=0.5u l=58u
-XRstart_reference5 vdda start_top vss rppd w=0.5u l=58u
-XRstart_reference6 vdda start_top vss rppd w=0.5u l=58u
-XRstart_reference7 vdda start_top vss rppd w=0.5u l=58u
-XRstart_reference8 vdda start_top vss rppd w=0.5u l=58u
-XMstart_switch start_switched ready start_top vdda sg13_hv_pmos w=8u l=0.45u $ eight times the reference's switch
-XMstart_reference source_reference source_reference start_switched vdda sg13_hv_pmos w=96u l=4u ng=8 $ eight reference diodes
-XMstart_short start_switched start source_reference vdda sg13_hv_pmos w=1u l=0.45u $ ties the idle legs' sources, so no node floats
-XMfilter_bypass source_reference start source_gate vss sg13_hv_nmos w=4u l=0.45u
+* start-up bypass of the source gate filter, until ready
+* The reference charges the 30 pF directly, in about 15 us from power-up. The bypass joins two
+* nodes at one level, so it leaks nothing into the filtered gate, and its control turns over in
+* about a microsecond, so the release does not kick the gate.
+XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=40u
+XMstart_p start ready vdda vdda sg13_hv_pmos w=0.5u l=40u
+XCstart start vss vss vss sg13_hv_nmos w=10u l=10u $ 0.5 pF of thick oxide
+XMfilter_bypass source_reference start source_gate vss sg13_hv_nmos w=2u l=0.45u
 
 * regulation amplifier load bias
 * The loads are degenerated, so their reference is degenerated in proportion.
