@@ -17,7 +17,10 @@ XMtrim cancel_gate null_in vss vss sg13_hv_nmos w=1u l=10u $ up to 4 uA, 40 uA a
 * threshold mirror
 XMthreshold_diode ith ith vdda vdda sg13_hv_pmos w=10u l=1u ng=10 $ 1 um fingers, shared with the null copy
 XMthreshold_copy cascode_source ith vdda vdda sg13_hv_pmos w=10u l=1u ng=10
-XMsource_cascode node cascode_p cascode_source vdda sg13_hv_pmos w=20u l=0.4u ng=2 $ small drain on the node
+XMsource_cascode node cascode_p cascode_source vdda sg13_hv_pmos w=10u l=0.4u ng=2 $ small drain on the node
+* The sources' common drain rings with the clamp loop near 100 MHz at 4 uA and cost it some
+* 7 degrees of margin, so it is held to vdda by a capacitor. The signal does not pass there.
+XCsource cascode_source vdda cap_cmim w=13u l=13u $ 0.25 pF
 
 * first stage rail
 * The rail sits one pmos drop above a ground-referenced diode, so the idle node and the second inverter's
@@ -30,7 +33,7 @@ XCrail rail vss cap_cmim w=18u l=18u $ 0.5 pF supplies the first stage's edge
 
 * first stage
 XMfirst_p clamp_drive node rail rail sg13_hv_pmos w=12u l=0.4u ng=2
-XMfirst_n clamp_drive ibias vss vss sg13_hv_nmos w=4u l=1u $ about 20 uA, small drain
+XMfirst_n clamp_drive ibias vss vss sg13_hv_nmos w=2u l=0.5u $ 10 uA, small drain; the short length lowers the loop gain near crossover
 
 * clamp
 XMclamp clamp_drain clamp_gate node node sg13_hv_pmos w=6u l=0.4u $ keeps its gate off the rail at 40 uA
@@ -39,8 +42,8 @@ XMclamp_sense clamp_drain clamp_drain vss vss sg13_hv_nmos w=20u l=1u ng=10
 * output inverters
 XMsecond_p second clamp_drive vdda vdda sg13_hv_pmos w=0.7u l=0.4u $ threshold about 0.3 V above the idle drive
 XMsecond_n second clamp_drive vss vss sg13_hv_nmos w=1.4u l=0.45u
-XMout_p out second vdda vdda sg13_hv_pmos w=4u l=0.4u
-XMout_n out second vss vss sg13_hv_nmos w=2u l=0.45u
+XMout_p out second vdda vdda sg13_hv_pmos w=2u l=0.4u $ rising edge into the shifter's 2 um nmos
+XMout_n out second vss vss sg13_hv_nmos w=0.5u l=0.45u $ release edge only
 
 * idle null, open while freeze is high
 XMfreeze_p freeze_bar freeze vdda vdda sg13_hv_pmos w=1u l=0.4u

@@ -1,12 +1,12 @@
 .subckt level_down in out vdda vddd vss
 
 * thick-oxide input stage on the core supply
-XMinput_p inverted in vddd vddd sg13_hv_pmos w=6u l=0.4u $ release edge only, so a slow pull-up is acceptable
-XMinput_n inverted in vss vss sg13_hv_nmos w=3u l=0.45u $ timing edge, full 3.3 V gate drive
+XMinput_p inverted in vddd vddd sg13_hv_pmos w=1u l=0.4u $ release edge only, small load on the input
+XMinput_n inverted in vss vss sg13_hv_nmos w=2u l=0.45u $ timing edge, full 3.3 V gate drive
 
-* core output stage
-XMoutput_p out inverted vddd vddd sg13_lv_pmos w=4u l=0.13u $ timing edge into about 20 fF
-XMoutput_n out inverted vss vss sg13_lv_nmos w=1.5u l=0.13u
+* core output stage, into the pin driver and the sequencer bridge
+XMoutput_p out inverted vddd vddd sg13_lv_pmos w=3u l=0.13u $ timing edge, skewed to switch early
+XMoutput_n out inverted vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 * wire estimates
 Cwire_inverted inverted vss 2f
