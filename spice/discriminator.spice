@@ -15,8 +15,8 @@ XMcancel cascode_source cancel_gate vdda vdda sg13_hv_pmos w=60u l=1u ng=10
 XMtrim cancel_gate null_in vss vss sg13_hv_nmos w=1u l=10u $ up to 4 uA, 40 uA at the node
 
 * threshold mirror
-XMthreshold_diode ith ith vdda vdda sg13_hv_pmos w=10u l=1u ng=10 $ 1 um fingers, shared with the null copy
-XMthreshold_copy cascode_source ith vdda vdda sg13_hv_pmos w=10u l=1u ng=10
+XMthreshold_diode ith ith vdda vdda sg13_hv_pmos w=20u l=2u ng=10 $ 2 um by 2 um fingers, shared with the null copy
+XMthreshold_copy cascode_source ith vdda vdda sg13_hv_pmos w=20u l=2u ng=10
 XMsource_cascode node cascode_p cascode_source vdda sg13_hv_pmos w=10u l=0.4u ng=2 $ small drain on the node
 * The sources' common drain rings with the clamp loop near 100 MHz at 4 uA and cost it some
 * 7 degrees of margin, so it is held to vdda by a capacitor. The signal does not pass there.
@@ -37,7 +37,7 @@ XMfirst_n clamp_drive ibias vss vss sg13_hv_nmos w=2u l=0.5u $ 10 uA, small drai
 
 * clamp
 XMclamp clamp_drain clamp_gate node node sg13_hv_pmos w=6u l=0.4u $ keeps its gate off the rail at 40 uA
-XMclamp_sense clamp_drain clamp_drain vss vss sg13_hv_nmos w=20u l=1u ng=10
+XMclamp_sense clamp_drain clamp_drain vss vss sg13_hv_nmos w=40u l=2u ng=10 $ 4 um by 2 um fingers, shared with the null copy
 
 * output inverters
 XMsecond_p second clamp_drive vdda vdda sg13_hv_pmos w=0.7u l=0.4u $ threshold about 0.3 V above the idle drive
@@ -48,9 +48,9 @@ XMout_n out second vss vss sg13_hv_nmos w=0.5u l=0.45u $ release edge only
 * idle null, open while freeze is high
 XMfreeze_p freeze_bar freeze vdda vdda sg13_hv_pmos w=1u l=0.4u
 XMfreeze_n freeze_bar freeze vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMnull_threshold null_source ith vdda vdda sg13_hv_pmos w=1u l=1u $ threshold over 10
+XMnull_threshold null_source ith vdda vdda sg13_hv_pmos w=2u l=2u $ threshold over 10, one finger; smaller fingers left 0.5 uA sigma
 XMnull_source_switch null_out freeze null_source vdda sg13_hv_pmos w=1u l=0.4u
-XMnull_clamp null_sink clamp_drain vss vss sg13_hv_nmos w=2u l=1u $ clamp current over 10
+XMnull_clamp null_sink clamp_drain vss vss sg13_hv_nmos w=4u l=2u $ clamp current over 10, one finger
 XMnull_sink_switch null_out freeze_bar null_sink vss sg13_hv_nmos w=1u l=0.45u
 XChold null_out vss cap_cmim w=36u l=36u $ 2 pF, loop crossover near 0.3 MHz
 
