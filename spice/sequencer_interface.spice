@@ -31,7 +31,7 @@ Xup_busy busy_core busy_a vddd vdda vss level_up
 Xup_range range_q_core range_a vddd vdda vss level_up
 
 * pin drivers
-Xpin_disc disc disc_in vddd vss sg13g2_buf_2
+Xpin_disc disc disc_in vddd vss sg13g2_buf_8
 Xpin_valid valid valid_v vddd vss sg13g2_buf_2
 Xpin_busy busy busy_v vddd vss sg13g2_buf_2
 Xpin_pileup pileup pileup_v vddd vss sg13g2_buf_2

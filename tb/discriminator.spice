@@ -40,7 +40,7 @@ Xbuffer in vref summing comparison regulation regulation cascode cascode servo c
 Xdiscriminator comparison ith timing freeze bias_discriminator vdda 0 null_out null_in clamp_drive clamp_gate discriminator
 Xlevel_down timing disc_core vdda vddd 0 level_down
 Cwire_disc_core disc_core 0 5f
-Xpin_disc disc disc_core vddd 0 sg13g2_buf_2
+Xpin_disc disc disc_core vddd 0 sg13g2_buf_8
 Cdisc disc 0 20f
 
 .save v(timing) v(disc) v(comparison) v(vdda) v(vddd) v(clamp_drive) v(clamp_gate) i(vclamp_probe) v(null_out) v(null_in) i(vnull_probe)

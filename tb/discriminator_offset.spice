@@ -38,7 +38,7 @@ Xbuffer in vref summing comparison regulation regulation cascode cascode servo c
 Xdiscriminator comparison ith timing freeze bias_discriminator vdda 0 null null clamp clamp discriminator
 Xlevel_down timing disc_core vdda vddd 0 level_down
 Cwire_disc_core disc_core 0 5f
-Xpin_disc disc disc_core vddd 0 sg13g2_buf_2
+Xpin_disc disc disc_core vddd 0 sg13g2_buf_8
 Cdisc disc 0 20f
 
 .save v(timing) v(vdda) v(null) i(vtest_meter)
