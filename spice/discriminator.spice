@@ -23,10 +23,13 @@ XMsource_cascode node cascode_p cascode_source vdda sg13_hv_pmos w=10u l=0.4u ng
 XCsource cascode_source vdda cap_cmim w=13u l=13u $ 0.25 pF
 
 * first stage rail
-* The rail sits one pmos drop above a ground-referenced diode, so the idle node and the second inverter's
-* threshold move together over supply and corner.
+* The rail sits one pmos drop above a ground-referenced stack of two nmos diodes, so the idle node and
+* the second inverter's threshold move together over supply and corner. The diodes run in moderate
+* inversion: a single long diode in strong inversion rose by about 2.5 mV/K and left the idle drive
+* 0.09 V under the threshold at ss_hot but 0.37 V at ss_cold, which slowed the cold corners.
 XMrail_reference_source rail_gate pmos_bias vdda vdda sg13_hv_pmos w=6u l=1u
-XMrail_reference rail_gate rail_gate vss vss sg13_hv_nmos w=1u l=3u
+XMrail_reference rail_gate rail_gate rail_middle vss sg13_hv_nmos w=30u l=1u ng=2
+XMrail_reference_lower rail_middle rail_middle vss vss sg13_hv_nmos w=30u l=1u ng=2
 XMrail_source rail pmos_bias vdda vdda sg13_hv_pmos w=24u l=1u ng=4 $ 40 uA, the follower sinks what the first stage leaves
 XMrail_follower vss rail_gate rail rail sg13_hv_pmos w=8u l=0.4u
 XCrail rail vss cap_cmim w=18u l=18u $ 0.5 pF supplies the first stage's edge
