@@ -25,8 +25,8 @@ XCsource cascode_source vdda cap_cmim w=13u l=13u $ 0.25 pF
 * first stage rail
 * The rail sits one pmos drop above a ground-referenced stack of two nmos diodes, so the idle node and
 * the second inverter's threshold move together over supply and corner. The diodes run in moderate
-* inversion: a single long diode in strong inversion rose by about 2.5 mV/K and left the idle drive
-* 0.09 V under the threshold at ss_hot but 0.37 V at ss_cold, which slowed the cold corners.
+* inversion: a single long diode in strong inversion moved the idle drive by about +3.4 mV/K, 0.29 V
+* between ss_cold and ss_hot, and the cold corners lost speed to the extra distance.
 XMrail_reference_source rail_gate pmos_bias vdda vdda sg13_hv_pmos w=6u l=1u
 XMrail_reference rail_gate rail_gate rail_middle vss sg13_hv_nmos w=30u l=1u ng=2
 XMrail_reference_lower rail_middle rail_middle vss vss sg13_hv_nmos w=30u l=1u ng=2
@@ -66,5 +66,6 @@ XChold null_out vss cap_cmim w=36u l=36u $ 2 pF, loop crossover near 0.3 MHz
 * wire estimates
 Cwire_node node vss 3f
 Cwire_clamp_drive clamp_drive vss 2f
+Cwire_out out vss 3f
 
 .ends discriminator
