@@ -43,14 +43,14 @@ XMclamp clamp_drain clamp_gate node node sg13_hv_pmos w=6u l=0.4u $ keeps its ga
 XMclamp_sense clamp_drain clamp_drain vss vss sg13_hv_nmos w=40u l=2u ng=10 $ 4 um by 2 um fingers, shared with the null copy
 
 * output inverters
-XMsecond_p second clamp_drive vdda vdda sg13_hv_pmos w=1u l=0.4u $ threshold well above the idle drive at 4 uA, so the clamp is cut off before it trips
+XMsecond_p second clamp_drive vdda vdda sg13_hv_pmos w=1.2u l=0.4u $ threshold well above the idle drive at 4 uA, so the clamp is cut off before it trips
 XMsecond_n second clamp_drive vss vss sg13_hv_nmos w=1.4u l=0.45u
-* A sink of twice the threshold current lowers the second inverter's threshold at high settings,
+* A sink of 2.5 times the threshold current lowers the second inverter's threshold at high settings,
 * where the idle drive sits lowest, and leaves it high at 4 uA, where the drive must rise until the
 * clamp is cut off or the switching current falls short of the threshold.
 XMtrip_source trip_mirror ith vdda vdda sg13_hv_pmos w=2u l=2u $ one finger of the threshold diode, threshold over 10
 XMtrip_diode trip_mirror trip_mirror vss vss sg13_hv_nmos w=1u l=1u
-XMtrip_sink second trip_mirror vss vss sg13_hv_nmos w=20u l=1u ng=4 $ twice the threshold current; three times pulls the idle second to the next threshold at 40 uA on ss_hot
+XMtrip_sink second trip_mirror vss vss sg13_hv_nmos w=25u l=1u ng=5 $ 2.5 times the threshold current; idle second 0.4 V above the next threshold at 40 uA on ss_hot
 XMout_p out second vdda vdda sg13_hv_pmos w=2u l=0.4u $ rising edge into the shifter's 2 um nmos
 XMout_n out second vss vss sg13_hv_nmos w=0.5u l=0.45u $ release edge only
 
