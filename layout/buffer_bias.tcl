@@ -35,18 +35,14 @@ row 22
 group well vdda
 mos XCpmos_bias p 60 20 3 {vdda pmos_bias vdda}
 mos XCload_bias p 60 20 3 {vdda load_bias vdda}
-mos XMstart_reference p 96 4 8 {source_reference source_reference start_switched}
-mos XMstart_switch p 8 0.45 1 {start_switched ready start_top}
-mos XMstart_short p 1 0.45 1 {start_switched start source_reference}
-mos XMsource_reference p 12 4 1 {source_reference source_reference reference_switched}
-mos XMreference_switch p 1 0.45 1 {reference_switched vss reference_top}
+mos XMsource_reference p 12 4 1 {source_reference source_reference reference_top}
 mos XMpmos_diode p 6 1 1 {pmos_bias pmos_bias vdda}
 mos XMload_bias p 6 1 1 {load_bias load_bias load_bias_top}
 mos XMreplica_top_source p 3 1 1 {replica_top pmos_bias vdda}
 mos XMreplica_source p 3 1 1 {replica_source pmos_bias vdda}
 mos XMservo_diode p 8 4 1 {servo_mirror servo_mirror vdda}
 mos XMservo_load p 8 4 1 {servo_out servo_mirror vdda}
-mos XMstart_p p 1 0.4 1 {start ready vdda}
+mos XMstart_p p 0.5 40 1 {start ready vdda}
 end_group
 group well replica_source
 mos XMreplica_cg p 7.5 0.4 1 {replica_drain replica_gate replica_source}
@@ -62,15 +58,11 @@ mos XMservo_ref n 20 4 1 {servo_mirror vref servo_tail}
 mos XMservo_in n 20 4 1 {servo_out replica_source servo_tail}
 mos XMreplica_follower n 2 0.45 1 {vdda replica_top replica_gate}
 mos XMreplica_diode n 2.7 1.35 1 {replica_drain replica_drain vss}
-mos XMstart_sink n 64 2 8 {start_sink ibias vss}
-mos XMstart_enable n 8 0.45 1 {source_reference start start_sink}
-mos XMfilter_bypass n 4 0.45 1 {source_reference start source_gate}
-mos XMstart_n n 0.5 0.45 1 {start ready vss}
+mos XMfilter_bypass n 2 0.45 1 {source_reference start source_gate}
+mos XMstart_n n 0.5 40 1 {start ready vss}
+mos XCstart n 10 10 1 {vss start vss}
 mos XMfilter_sink n 0.5 40 1 {filter_gate ibias vss}
 res XRsource_reference 0.5 58 2 {vdda reference_top}
-for {set k 1} {$k <= 8} {incr k} {
-    res XRstart_reference$k 0.5 58 2 {vdda start_top}
-}
 res XRload_bias 0.5 31 2 {vdda load_bias_top}
 res XRreplica 1 84 3 {replica_top common}
 end_group

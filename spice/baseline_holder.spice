@@ -36,10 +36,9 @@ XChold vdda hold vdda vdda sg13_hv_pmos w=240u l=20u ng=12 $ 20 pF of thick oxid
 
 * start-up output mirrors, until ready
 * Extra output mirrors, with the pair at its own bias, slew 20 pF about twenty times faster
-* and keep the loop's crossover below the soft reset's pole. Both open on the same slow edge.
-XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=40u $ weak, with the gate load it takes about a microsecond
-XMstart_p start ready vdda vdda sg13_hv_pmos w=0.5u l=40u
-XCstart start vss vss vss sg13_hv_nmos w=10u l=10u $ 0.5 pF of thick oxide
+* and keep the loop's crossover below the soft reset's pole. Both switches are nmos, so they open together.
+XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMstart_p start ready vdda vdda sg13_hv_pmos w=1u l=0.4u
 XMsink_start sink_start diode_ref vss vss sg13_hv_nmos w=8u l=4u $ shorter than the diode, so its gate loads the diode little
 XMsink_switch error_out start sink_start vss sg13_hv_nmos w=1u l=0.45u
 XMsource_start source_start source_diode vdda vdda sg13_hv_pmos w=8u l=4u

@@ -81,9 +81,8 @@ XMcancel_filter_p cancel_diode filter_gate_p cancel_gate cancel_diode sg13_hv_pm
 XCcancel vdda cancel_gate vdda vdda sg13_hv_pmos w=240u l=20u ng=12 $ 20 pF of thick oxide, the gate sits about 2 V below vdda
 
 * start-up bypass of the cancel gate filter, closed until ready
-XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=40u $ weak, with the gate load it takes about a microsecond
-XMstart_p start ready vdda vdda sg13_hv_pmos w=0.5u l=40u
-XCstart start vss vss vss sg13_hv_nmos w=10u l=10u $ 0.5 pF of thick oxide
+XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMstart_p start ready vdda vdda sg13_hv_pmos w=1u l=0.4u
 XMcancel_bypass cancel_diode start cancel_gate vss sg13_hv_nmos w=1u l=1u $ tens of kohm, settles 20 pF within a microsecond
 
 * wire estimates
