@@ -3,61 +3,94 @@ input buffer current bandwidth, input resistance, mirror ratio and input error
 
 .param vdd=3.3 vddd=1.2 reference=1.8
 
-* supplies and bias, unused legs into block-like diodes
+* supplies and bias
 Vdda vdda 0 {vdd}
 Xbias vdda 0 bias_buffer bias_integrator bias_holder bias_discriminator bias_peak bias_generator
+
+* module side
+Xreferences vref vbl module_references reference={reference}
+
+* detector and signal current
+Xdetector in sipm_detector
+Isignal 0 in dc 0 ac 1
+
+* unused bias legs into block-like diodes
 XMintegrator_leg bias_integrator bias_integrator 0 0 sg13_hv_nmos w=8u l=2u
 XMholder_leg bias_holder bias_holder 0 0 sg13_hv_nmos w=8u l=2u
 XMdiscriminator_leg bias_discriminator bias_discriminator 0 0 sg13_hv_nmos w=8u l=2u
 XMpeak_leg bias_peak bias_peak 0 0 sg13_hv_nmos w=8u l=2u
 
-* detector and signal current
-Xreferences vref vbl module_references reference={reference}
-Xdetector in sipm_detector
-Isignal 0 in dc 0 ac 1
-
-* outputs held at the summing node and at the comparison node's idle level
-Vsumming summing_source 0 0.3
-Rsumming summing_source summing_level 10
-Vsumming_ammeter summing_level summing 0
-Vcomparison comparison_level 0 1.55
-Vcomparison_ammeter comparison_level comparison 0
-
+* input stage
 Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda vdda 0 buffer_bias
-Xbuffer in vref summing comparison regulation regulation cascode cascode servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
+Xbuffer in vref buffer_summing buffer_comparison regulation regulation cascode cascode servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
+
+* outputs held at the summing node and at the comparison node's idle level, through ammeters
+* The real integrator and discriminator in their place made the operating point fail at
+* ss_hot, so the levels are held by the bench.
+Vsumming summing_source 0 0.3
+Rsumming summing_source summing 10
+Vsumming_ammeter summing buffer_summing 0
+Vcomparison comparison 0 1.7
+Vcomparison_ammeter comparison buffer_comparison 0
 
 .control
-* current transfer to the 1:1 output
-ac dec 40 100k 2g
-let transfer = mag(i(vcomparison_ammeter))
-let normalized = transfer / transfer[0]
-meas ac bandwidth when normalized=0.7071 fall=1
-let input_impedance = mag(v(in))
-meas ac rin find input_impedance at=100k
-let bandwidth_mhz = bandwidth / 1e6
-echo "bandwidth_mhz = $&bandwidth_mhz"
-echo "rin_ohm = $&rin"
+* results pass between runs as shell variables, since each analysis opens a new plot
+set worst_bandwidth = 1e12
+set worst_rin = 0
+foreach reference 1.6 1.8 2.2
+  set label = "1v8"
+  if $reference < 1.7
+    set label = "1v6"
+  end
+  if $reference > 2
+    set label = "2v2"
+  end
+  alterparam reference=$reference
+  reset
 
-* 10:1 ratio over the signal range, idle to the 6 pC peak
-dc Isignal 0 137u 1u
-let last = length(v(in)) - 1
-let ratio = (i(vsumming_ammeter)[last] - i(vsumming_ammeter)[0]) / 137u
-let mirror_ratio_error_pct = (10 * ratio - 1) * 100
-echo "mirror_ratio_error_pct = $&mirror_ratio_error_pct"
+  * gaps across the thick-oxide capacitors, which must stay inverted
+  op
+  let gap = min(v(vdda) - v(source_gate), min(v(vdda) - v(pmos_bias), v(vdda) - v(load_bias)))
+  echo "capacitor_gap_{$label}_v = $&gap"
 
-* input held at vref across the signal range
-alterparam reference=1.6
-reset
-dc Isignal 0 137u 1u
-let error = abs(v(in) - v(vref)) * 1000
-let vin_error_1v6_mv = vecmax(error)
-echo "vin_error_1v6_mv = $&vin_error_1v6_mv"
+  * current transfer to the 1:1 output
+  ac dec 40 100k 2g
+  let transfer = mag(i(vcomparison_ammeter))
+  let normalized = transfer / transfer[0]
+  let bandwidth = 0
+  meas ac bandwidth when normalized=0.7071 fall=1
+  let input_impedance = mag(v(in))
+  meas ac rin find input_impedance at=100k
+  let bandwidth = bandwidth / 1e6
+  if bandwidth < $worst_bandwidth
+    set worst_bandwidth = "$&bandwidth"
+  end
+  if rin > $worst_rin
+    set worst_rin = "$&rin"
+  end
+  echo "bandwidth_{$label}_mhz = $&bandwidth"
+  echo "rin_{$label}_ohm = $&rin"
 
-alterparam reference=2.2
-reset
-dc Isignal 0 137u 1u
-let error = abs(v(in) - v(vref)) * 1000
-let vin_error_2v2_mv = vecmax(error)
-echo "vin_error_2v2_mv = $&vin_error_2v2_mv"
+  * input held at vref from idle to the 6 pC peak
+  dc Isignal 0 137u 1u
+  let error = abs(v(in) - v(vref)) * 1000
+  let vin_error = vecmax(error)
+  echo "vin_error_{$label}_mv = $&vin_error"
+  let offset = (v(in)[0] - v(vref)[0]) * 1000
+  echo "vin_idle_offset_{$label}_mv = $&offset"
+  let last = length(v(in)) - 1
+  let ratio = (i(vsumming_ammeter)[last] - i(vsumming_ammeter)[0]) / 137u
+  let ratio_error = (10 * ratio - 1) * 100
+  echo "mirror_ratio_error_{$label}_pct = $&ratio_error"
+  if $reference = 1.8
+    set mirror_ratio_error = "$&ratio_error"
+  end
+  let summing_shift = (v(summing)[last] - v(summing)[0]) * 1000
+  echo "summing_shift_{$label}_mv = $&summing_shift"
+end
+
+echo "bandwidth_mhz = $worst_bandwidth"
+echo "rin_ohm = $worst_rin"
+echo "mirror_ratio_error_pct = $mirror_ratio_error"
 .endc
 .end

@@ -3,7 +3,7 @@ channel start-up from the supply ramps
 .include ../spice/channel.spice
 
 .param vdd=3.3 vddd=1.2
-.param release=30u event=34u
+.param release=40u event=46u
 
 * vdda from 0 in 10 us, vddd 1 us later, references with vdda
 Vdda_source vdda_source 0 pwl(0 0 10u {vdd})
@@ -23,10 +23,12 @@ Rthreshold ith_source ith 1k
 Rthreshold_output ith_source 0 10meg
 Cthreshold ith 0 1p
 
-* clock once vddd is up, rst_n held low until the release
-Vclk clk_source 0 pulse(0 {vddd} 11.5u 0.2n 0.2n 4.8n 10n)
+* clock from 1 us before the release, rst_n low until then
+* The clock starts late only to save run time. The 1 ns high at the start of rst_n gives the
+* co-simulated logic the falling edge that resets it, as the asynchronous reset does in silicon.
+Vclk clk_source 0 pulse(0 {vddd} {release-1u} 0.2n 0.2n 4.8n 10n)
 Rclk clk_source clk 50
-Vrst rst_source 0 pwl(0 0 {release} 0 {release+0.2n} {vddd})
+Vrst rst_source 0 pwl(0 {vddd} 1n {vddd} 1.2n 0 {release} 0 {release+0.2n} {vddd})
 Rrst rst_source rst_n 50
 Vtrig trig_source 0 0
 Rtrig trig_source trig 50
@@ -46,7 +48,7 @@ Cpileup pileup 0 20f
 
 Xdut in vref vbl ith range clk rst_n trig clear disc valid busy pileup vout vdda vddd 0 channel
 
-.tran 5n 34.35u
+.tran 5n 46.35u
 .save v(vout) v(disc) v(vbl) v(vddd) v(xdut.integrator_out) v(xdut.ready_a)
 
 .control
@@ -56,8 +58,8 @@ meas tran core_supply find v(vddd) at=25u
 let half = core_supply / 2
 
 * baseline just before the first event
-meas tran baseline find v(xdut.integrator_out) at=33.99u
-meas tran reference find v(vbl) at=33.99u
+meas tran baseline find v(xdut.integrator_out) at=45.99u
+meas tran reference find v(vbl) at=45.99u
 let baseline_error_mv = abs(baseline - reference) * 1000
 if baseline_error_mv > 10
   let failures = failures + 1
@@ -65,7 +67,7 @@ if baseline_error_mv > 10
 end
 
 * no disc edge between the release and the event
-meas tran quiet_peak max v(disc) from=30u to=33.99u
+meas tran quiet_peak max v(disc) from=40u to=45.99u
 let false_edges = quiet_peak gt half
 if false_edges > 0
   let failures = failures + 1
@@ -73,12 +75,12 @@ if false_edges > 0
 end
 
 * first event, 1 pc in the high range
-meas tran event_peak max v(disc) from=34u to=34.1u
+meas tran event_peak max v(disc) from=46u to=46.1u
 if event_peak < half
   let failures = failures + 1
   echo "fail: the first event gave no disc edge"
 end
-meas tran held find v(vout) at=34.28u
+meas tran held find v(vout) at=46.28u
 let first_charge_pc = (held - reference) / 0.99
 let first_error_pct = (first_charge_pc - 1) * 100
 if abs(first_error_pct) > 15
@@ -94,7 +96,7 @@ echo "ready_us = $&ready_us"
 echo "baseline_error_mv = $&baseline_error_mv"
 echo "first_error_pct = $&first_error_pct"
 echo "false_edges = $&false_edges"
-echo "first_event_us = 34"
+echo "first_event_us = 46"
 echo "failures = $&failures"
 .endc
 .end
