@@ -60,13 +60,13 @@ mos XMreplica_follower n 2 0.45 1 {vdda replica_top replica_gate}
 mos XMreplica_diode n 2.7 1.35 1 {replica_drain replica_drain vss}
 mos XMfilter_bypass n 2 0.45 1 {source_reference start source_gate}
 mos XMstart_n n 0.5 40 1 {start ready vss}
-mos XCstart n 10 10 1 {vss start vss}
 mos XMfilter_sink n 0.5 40 1 {filter_gate ibias vss}
 res XRsource_reference 0.5 58 2 {vdda reference_top}
 res XRload_bias 0.5 31 2 {vdda load_bias_top}
 res XRreplica 1 84 3 {replica_top common}
 end_group
 mim XCservo 30 30 {servo_out vss}
+mim XCstart 18 18 {start vss}
 end_row
 
 finish {vref common ibias pmos_bias load_bias source_gate servo_out ready vdda vss}

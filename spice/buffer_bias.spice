@@ -30,7 +30,7 @@ XCfilter vdda source_gate vdda vdda sg13_hv_pmos w=280u l=25u ng=14 $ 30 pF of t
 * about a microsecond, so the release does not kick the gate.
 XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=40u
 XMstart_p start ready vdda vdda sg13_hv_pmos w=0.5u l=40u
-XCstart vss start vss vss sg13_hv_nmos w=10u l=10u $ 0.5 pF of thick oxide
+XCstart start vss cap_cmim w=18u l=18u $ 0.5 pF
 XMfilter_bypass source_reference start source_gate vss sg13_hv_nmos w=2u l=0.45u
 
 * regulation amplifier load bias
