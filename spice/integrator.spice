@@ -1,4 +1,4 @@
-.subckt integrator summing out feedback vbl window hard_reset range ready ibias vdda vss
+.subckt integrator summing out feedback vbl window hard_reset range ibias vdda vss
 
 * bias
 * The nmos mirrors are degenerated and large, so their flicker noise stays off the summing node.
@@ -79,11 +79,6 @@ XMfilter_p_sink filter_gate_p ibias vss vss sg13_hv_nmos w=0.5u l=40u $ a few nA
 XMfilter_p_bias filter_gate_p filter_gate_p cancel_diode cancel_diode sg13_hv_pmos w=0.5u l=3u
 XMcancel_filter_p cancel_diode filter_gate_p cancel_gate cancel_diode sg13_hv_pmos w=0.3u l=400u
 XCcancel vdda cancel_gate vdda vdda sg13_hv_pmos w=240u l=20u ng=12 $ 20 pF of thick oxide, the gate sits about 2 V below vdda
-
-* start-up bypass of the cancel gate filter, closed until ready
-XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMstart_p start ready vdda vdda sg13_hv_pmos w=1u l=0.4u
-XMcancel_bypass cancel_diode start cancel_gate vss sg13_hv_nmos w=1u l=1u $ tens of kohm, settles 20 pF within a microsecond
 
 * wire estimates
 Cwire_summing summing vss 10f

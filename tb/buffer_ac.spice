@@ -21,7 +21,7 @@ XMdiscriminator_leg bias_discriminator bias_discriminator 0 0 sg13_hv_nmos w=8u 
 XMpeak_leg bias_peak bias_peak 0 0 sg13_hv_nmos w=8u l=2u
 
 * input stage
-Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda vdda 0 buffer_bias
+Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda 0 buffer_bias
 Xbuffer in vref buffer_summing buffer_comparison regulation regulation cascode cascode servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
 
 * outputs held at the summing node and at the comparison node's idle level, through ammeters

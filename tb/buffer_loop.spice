@@ -28,7 +28,7 @@ Vdrain_probe cascode_gate drain_amplifier_out dc 0 ac 0
 Idrain_probe 0 cascode_gate dc 0 ac 0
 
 * input stage
-Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo_out vdda vdda 0 buffer_bias
+Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo_out vdda 0 buffer_bias
 Xbuffer in vref buffer_summing buffer_comparison amplifier_out cg_gate drain_amplifier_out cascode_gate shifter_gate common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
 
 * outputs held at the summing node and at the comparison node's idle level, through ammeters

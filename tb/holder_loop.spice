@@ -30,8 +30,8 @@ Rbuffer_leg bias_buffer 0 50k
 Rdiscriminator_leg bias_discriminator 0 50k
 
 .nodeset v(out)=0.3 v(summing)=0.3
-Xintegrator summing out out vbl window hard_reset range vdda bias_integrator vdda 0 integrator
-Xholder out summing vbl freeze error_out hold vdda bias_holder vdda 0 baseline_holder
+Xintegrator summing out out vbl window hard_reset range bias_integrator vdda 0 integrator
+Xholder out summing vbl freeze error_out hold bias_holder vdda 0 baseline_holder
 Xpeak out vout vbl window arm bias_peak vdda 0 peak_loop peak_loop peak_feedback peak_feedback peak_detector
 Cadc vout 0 2p
 

@@ -33,8 +33,8 @@ Rdiscriminator_leg bias_discriminator 0 50k
 * 120 khz) and 100 mohm across the feedback capacitor adds a pole below 20 khz, both far below crossover.
 Rdc_path feedback summing 100meg
 .nodeset v(out)=0.3 v(feedback)=0.3 v(summing)=0.3
-Xintegrator summing out feedback vbl window hard_reset range vdda bias_integrator vdda 0 integrator
-Xholder out summing vbl freeze holder_loop holder_loop vdda bias_holder vdda 0 baseline_holder
+Xintegrator summing out feedback vbl window hard_reset range bias_integrator vdda 0 integrator
+Xholder out summing vbl freeze holder_loop holder_loop bias_holder vdda 0 baseline_holder
 Xpeak out vout vbl window arm bias_peak vdda 0 peak_loop peak_loop peak_feedback peak_feedback peak_detector
 Cadc vout 0 2p
 
