@@ -24,6 +24,43 @@ Input buffer
 * The input pair's drain capacitance on the gain node cost about 15 degrees of phase
   margin. The pair is now cascoded.
 
+* At ``vref`` 2.2 V and 3.0 V the regulation amplifier's PMOS loads keep about 0.28 V and
+  its cascode-bias source falls into triode, so at ss_hot the input resistance rises to
+  54 ohm and the bandwidth at the 1:1 output falls to 121.7 MHz (``buffer_ac``, extracted
+  buffer). The cascode gate would have to sit within 0.21 V of VDDA there, so no source
+  can keep 0.2 V. Attempts, each run with ``buffer_ac``, ``buffer_loop`` and the
+  ``discriminator`` bench at the four corners:
+
+  1. Cascodes removed, loads widened to 288/1 um with 330 ohm of degeneration, load
+     resistors raised to 22 kohm, load bias 19.6 um, servo loads 32 um and shifter
+     16 um: 0.215 V of headroom at worst, but 119.6 MHz and a 40 uA delay of 4.29 ns at
+     ss_hot (with the first-cut discriminator), over the 4 ns limit. The 288 um loads
+     put about 230 fF of drain-gate capacitance on the gain node.
+  2. 33 kohm loads: 4 MHz more, 5 degrees less margin, input error 15 mV.
+  3. Loads of 144/0.5 um: 4 MHz more, ENC 10.0 fC, input error 12 to 15 mV.
+  4. Undegenerated 192 um loads: 5 MHz more, ENC 10.04 fC, headroom 0.198 V.
+  5. Pair of 300/0.9 um: 39 degrees of loop margin.
+  6. Follower of 120 um at 100 uA: 0.275 V of headroom but slower.
+
+  None gave the headroom without losing the delay limit, so the first-cut amplifier is
+  kept and the headroom stays open.
+* The 30 pF source-gate filter and the two 5 pF decoupling capacitors were MIM devices
+  over the kit's 5,625 um2 limit. They are thick-oxide PMOS capacitors returned to VDDA.
+  Ten 30/25 um devices on the gate made the operating point fail without warning; one
+  280/25 um device of 14 fingers converges.
+* Drawn, the first layout gave 147 MHz at tt against 193 MHz on the schematic and
+  50.2 degrees of loop margin at ff_cold, because every row had its own wiring channel and
+  ``load_in`` carried 148 fF. Facing rows now share a channel, the cascodes and follower
+  face the loads, and the fast nets take the tracks nearest their row, so ``load_in``
+  carries 35 fF, the mirror gate 160 fF and the margin is 57 to 61 degrees.
+* A dummy unit of the mirror array left with its gate on the mirror gate conducts as an
+  extra diode unit. LVS catches it, and it is kept as a planted fault.
+* Two wells placed back to back merge, which shorted ``source_reference`` to VDDA in the
+  bias cell, and a single-segment 0.5 um rppd brings both ends out on one column, which
+  shorted ``XRload_bias``. The substrate row now separates the wells and such resistors
+  have two segments. A finger under 0.5 um gets no drain vias from the generator, and an
+  eight-finger 1 um switch matched only when drawn as one finger.
+
 Discriminator
 -------------
 
@@ -41,9 +78,27 @@ Discriminator
   (0.25 ns gained); a 300 uA regulation tail with lower load resistance (0.1 ns gained);
   a feedback clamp and a current-comparison clamp (kept), and a positive-feedback
   capacitor and other stage sizes (reverted).
-* The clamp loop has 38.6 to 45.1 degrees of phase margin over the corners. More
-  capacitance on it costs delay. No attempt at the project's 45 degree row has been made
-  yet, so it is listed as an open row.
+* The delay rows were taken at the discriminator's own output, and ``level_down`` with the
+  pin driver adds about 0.2 ns. The bench now drives the ``disc`` pin through the
+  channel's own chain and takes each row as the worst of ``vref`` 1.6, 1.8 and 2.2 V.
+  Attempts at the 40 uA delay at ss_hot and 1.8 V, at the pin: first cut 4.05 ns; the
+  chain tapered and a ``sg13g2_buf_8`` pin driver 3.97 ns; two stacked rail diodes, which
+  helped the cold corners only, 3.97 ns; a sink of the threshold current on the second
+  inverter 3.81 ns; that sink at 2.5 times the threshold with a stronger pull-up 3.64 ns.
+  With the drawn buffer the worst is 3.87 ns (ss_hot, ``vref`` 2.2 V).
+* One stage fewer flips the polarity of ``disc_core``, and both the sequencer's bridge and
+  the pin need a rising edge. A single falling-input shifter with an hv PMOS on VDDD turns
+  on only near the end of its swing and cost 0.11 ns, so the chain is tapered instead.
+* The clamp loop had 38 to 45 degrees of margin at both 4 and 40 uA, because the common
+  drain of the cancel and threshold sources rang with the loop near 100 MHz. A 0.25 pF
+  capacitor from that node to VDDA and a 2/0.5 um first-stage source give 47.9 to 56.5
+  degrees at a cost of about 0.09 ns.
+* One long rail diode in strong inversion moved the idle drive by +3.4 mV/K, so the second
+  inverter switched before the clamp was cut off and the 4 uA threshold read 2.3 uA at
+  ss_hot. Two stacked diodes in moderate inversion, a stronger second pull-up and a sink
+  of 2.5 times the threshold current bring the error to -0.57 uA there.
+* The idle-null 1/10 copies of 1/1 and 2/1 um left a 3-sigma band of -1.62 to +1.45 uA.
+  Copies of 2/2 and 4/2 um halve it. The offset row samples it over 12 seeds at tt.
 
 Integrator
 ----------
@@ -62,6 +117,12 @@ Integrator
   drained in about 0.5 us, so the baseline before the next event was up to 13 mV high in
   the channel bench. The switch is now 0.6 um with a half-size dummy in antiphase, and
   the pedestal is about 1 mV.
+* Centred at 1.017 V/pC, the high range reached 1.123 V/pC at ff_cold, 2.4% inside its
+  limit, against 8.0% at ss_cold. The feedback capacitors are 8.21 and 11.58 um a side,
+  which leaves 5.1% and 5.3% to the two limits in the high range and 5.1% and 5.2% in the
+  low range (``gain`` at ss_cold and ff_cold).
+* The coarse cancel's 20 pF MIM gate filter broke the kit's 5,625 um2 limit. It is a
+  thick-oxide PMOS capacitor returned to VDDA.
 
 Baseline holder
 ---------------
@@ -72,6 +133,12 @@ Baseline holder
   while the window is closed now stops such events near 0.6 V, and a longer soft-reset
   device drains them within a microsecond. The shift is now 0.08 mV. A freeze on large
   errors was not used, because it can lock the loop up at power-up.
+* The hold capacitor was a 20 pF MIM device over the kit's limit and is a thick-oxide PMOS
+  capacitor returned to VDDA.
+* With the integrator's output near 0 V the error pair's sense device had its drain above
+  its source, so the transconductor's output reversed and the loop locked with the
+  correction fully on. This was met at power-up. Matched PMOS followers now lift both
+  inputs by about 0.6 V, at a cost of about 2 degrees of loop margin.
 
 Peak detector
 -------------
@@ -87,6 +154,10 @@ Peak detector
 * During reset the rectifier's current flowed into the reset node and offset it by
   25 mV. The rectifier is now off during reset, and the leak sink is disconnected in
   hold.
+* The output buffer, a two-stage Miller amplifier with a gain of 2 into the ADC's 2 pF, had
+  no stability figure. Its feedback now breaks between the divider and the input pair, and
+  ``peak_loop`` gives 70.5 to 75.6 degrees with the output at 0.3, 1.4 and 2.5 V. A Miller
+  capacitor drawn a tenth of its value leaves 8 degrees and is kept as a planted fault.
 
 Sequencer and level shifters
 ----------------------------
@@ -101,6 +172,38 @@ Sequencer and level shifters
   ties the complementary node to VDDA, so the pulse stays under 45 mV.
 * The first bias core had PMOS devices too weak to reach their operating point. The
   mirror was resized and the resistor chosen for 5 uA a branch.
+
+Start-up
+--------
+
+* The source-gate and cancel-gate filters settle in about 50 ms and 0.2 s after power-up,
+  and the holder slews its 20 pF at 8 mV/us, so no bench showed the channel coming up.
+  Attempts at a fast start, each run with a whole-channel bench that ramps VDDA in 10 us,
+  then VDDD, and releases ``rst_n`` (level-shifted as a ``ready`` control):
+
+  1. Bypass switches on both gate filters and a 15 times larger holder tail while
+     ``ready`` is low, release at 20 us: the source gate settled only by 20 us, a
+     discriminator edge before the first clock edge left the co-simulated sequencer busy,
+     which froze the holder, and the baseline was 790 mV off.
+  2. Clock from VDDD's ramp, release at 30 us: the boosted holder undershot and the
+     baseline was 17.6 mV low. A larger tail put the error pair in triode at low inputs.
+  3. Eight more source-reference legs on their own node and a coarse pull-down on the
+     hold node: the leg node leaked into the filtered gate and the operating point
+     failed, and the pull-down dragged the holder into the lock-up state above.
+  4. Extra output mirrors in the holder in place of the tail boost: long mirrors loaded
+     the transconductor's diodes and left 30 degrees of margin, and mismatched short ones
+     left a 21 mV offset. Matched 8/4 um mirrors with NMOS switches on one edge release
+     cleanly.
+  5. The legs on the reference node itself: switching them and their 80 uA sink kicked
+     the bias line of every NMOS sink and fired the discriminator at release. A plain
+     bypass from the reference with a slow control edge released cleanly on the
+     schematic.
+  6. With the drawn buffer, the cancel bypass's release coupled into the comparison node
+     and fired the discriminator, the operating points of benches with ``ready`` high
+     failed, and a slower release moved the operating point to another state. The
+     controls were taken out of the channel.
+
+  The holder's input followers from attempt 2 are kept. The fast start stays open.
 
 Noise
 -----
@@ -160,3 +263,19 @@ Benches and measurements
   ``fork``/``join_none`` blocks in automatic tasks lost pulses, so the sequencer bench
   counts unknown bits with ``$countbits`` and drives pulses with intra-assignment
   nonblocking delays.
+* Block benches held the buffer's outputs with ideal sources. Run with the real integrator,
+  holder and discriminator behind 0 V ammeters on the first-cut buffer, the bandwidth,
+  input resistance, ratio and margins moved by under 1%, and the loop benches with the
+  buffer's real 10:1 copy moved by about 1 degree. With the drawn buffer those benches'
+  operating points failed (gmin and source stepping, then a transient operating point in
+  a dead state), so the bench holds the outputs again and the loop benches sink a 20 uA
+  idle current.
+* The buffer benches ran at ``vref`` 1.8 V only. They now take each figure as the worst of
+  1.6, 1.8 and 2.2 V.
+* A whole-channel run costs about 23 CPU s per simulated us with the sequencer and its
+  100 MHz clock, of which the clock's breakpoints are about half in idle. A smooth clock
+  without breakpoints halved an idle run but moved the gain by 6%, so the pulse clock is
+  kept, and the gain deck was shortened from 4.5 to 2.95 us instead (1.0172 against
+  1.0169 V/pC at tt).
+* In ngspice's control language ``let x = a > b`` redirects output to a file named ``b``.
+  Comparisons in ``let`` use ``gt``.

@@ -4,8 +4,10 @@ Design review
 The plan of the channel was reviewed before design by reviewers who had only the
 specification and the plan. They worked concrete cases by hand from the kit's model
 files and ran no simulation. A second reading of the revised plan added cases S1 to S5.
-Each case is kept below with its fix and the test or run that covers it. The status
-column says what the current transistor benches show.
+The first transistor cut was then reviewed the same way, from its benches and two
+modified runs at ss_hot and the kit's DRC deck, which added cases R16 to R22. Each case is
+kept below with its fix and the test or run that covers it. The status column says what
+the current benches show.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +161,59 @@ column says what the current transistor benches show.
      - The regulation pair and its replica servo are NMOS, so neither loses its tail at 2.2 V and 3.0 V.
      - ``buffer_ac`` prints the input error at ``vref`` 1.6 and 2.2 V
      - held: within 8.0 mV at 1.6 V and 4.6 mV at 2.2 V, every corner
+   * - R16
+     - At ``vref`` 2.2 V and 3.0 V the regulation amplifier's loads keep about 0.28 V and its
+       cascode-bias source is in triode, so at ss_hot the input resistance is 54 ohm and the
+       bandwidth 121 MHz, and every buffer bench ran at 1.8 V only.
+     - serious
+     - At least 0.2 V of headroom at the top of the ``vref`` range at 3.0 V.
+     - ``buffer_ac``, ``buffer_loop`` and ``discriminator`` at ``vref`` 1.6, 1.8 and 2.2 V,
+       worst of the three
+     - benches run at the three values; headroom open: the design that had it missed the
+       4 ns delay, six attempts in the design notes
+   * - R17
+     - The delay rows were taken at the discriminator's VDDA output. At ss_hot the 40 uA
+       delay was 4.10 ns at the ``disc`` pin at 1.8 V and 4.38 ns at 2.2 V.
+     - serious
+     - Rows taken at the pin through ``level_down`` and the pin driver; a tapered chain, a
+       threshold-current sink on the second inverter and a ``sg13g2_buf_8`` pin driver.
+     - ``discriminator`` bench, delay at the pin, internal delay printed
+     - held: 3.87 ns at worst (ss_hot, 2.2 V); 3.6 ns reached at tt and ff_cold only
+   * - R18
+     - Three MIM capacitors broke MIM.g (up to 19,881 um2) and the channel carried about
+       59,000 um2 of MIM.
+     - serious
+     - Filters and hold capacitors returned to VDDA are thick-oxide PMOS capacitors.
+     - DRC of the drawn buffer; README lists MIM and device areas
+     - held: no MIM device over 1,332 um2, 6,165 um2 in the channel, DRC clean
+   * - R19
+     - The slow gate filters (50 ms and 0.2 s) and the holder start from the operating point
+       in every bench, and no run shows the channel coming up.
+     - serious
+     - Filters bypassed and loops sped up while ``rst_n`` is low, then released.
+     - whole-channel start-up bench
+     - open: six attempts in the design notes; the release of the bypasses fired the
+       discriminator with the drawn buffer, so they were taken out
+   * - R20
+     - The peak detector's output buffer is a feedback amplifier with no stability figure.
+     - serious
+     - Its own loop break point and a phase-margin row.
+     - ``peak_loop``, output at 0.3, 1.4 and 2.5 V
+     - held: 70.5 degrees at worst (ff_cold); a planted undersized Miller capacitor fails it
+   * - R21
+     - Block benches held neighbouring nodes with ideal sources.
+     - minor
+     - Each block loaded with its next stage through 0 V ammeters.
+     - ``buffer_ac``, ``buffer_loop``, ``integrator_loop``, ``holder_loop``
+     - run on the first-cut buffer: figures moved under 1% (buffer) and about 1 degree
+       (loops); with the drawn buffer those operating points failed, so the benches hold
+       the nodes again
+   * - R22
+     - The high range reached 1.123 V/pC at ff_cold, 2.4% inside its limit, and mismatch was
+       sampled at tt only.
+     - serious
+     - Feedback capacitors sized so the worst corners have equal margin; samples at the
+       corners where the gain lies nearest its limits.
+     - ``gain`` at every corner; the project's 12-sample rows at ss_cold and ff_cold
+     - held: margins within 0.2% of each other in both ranges; 10:1 sigma 0.43% against
+       a budget of 1.7%
