@@ -69,12 +69,14 @@ budget that the channel's architecture sets for one whole-channel run.
 ## Commands
 
 The project needs the sign-off command `signoff`, ngspice 45 with XSPICE and its Icarus
-co-simulation (`ivlng`), Icarus Verilog 13, Python 3.11 and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that every failing item is on the pending list, `signoff/pending`.
+co-simulation (`ivlng`), Icarus Verilog 13, Magic and KLayout, Python 3.11 and the IHP
+SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`.
 
-The test command builds everything from source, runs the unit tests, runs
-`signoff run signoff/frontend.toml` whole and prints the pending list:
+The test command builds everything from source (the sequencer for co-simulation and the
+drawn buffer's GDS), runs the unit tests, runs `signoff run` whole on every configuration
+in `signoff/` (`buffer.toml`, the drawn buffer alone, and `frontend.toml`, the channel)
+and prints the pending list:
 
     make check
 
@@ -83,6 +85,10 @@ a short event train:
 
     make demo
 
+`make layout` builds `build/layout/input_buffer.gds` and `build/layout/buffer_bias.gds`
+from the Magic scripts in `layout/`, and `make layout-plot` redraws their pictures in
+`doc/`. `make crossings` runs each block's shortest bench at the corners that the
+sign-off set does not cross and writes `doc/crossings.rst`; it is not part of CI.
 `.ci/run` makes a Python environment with the packages in `requirements.txt` and calls
 `make check`.
 
@@ -97,12 +103,35 @@ and level shifters around it. The benches in `tb/` include the top netlist.
 | Cell | Content |
 |---|---|
 | bias_generator | constant-gm reference on rppd with start-up, five 10 uA legs |
-| input_buffer | regulated PMOS common gate, 200 uA input source, common-centroid 10:1 and cascoded 1:1 mirrors |
+| buffer_bias | the buffer's bias references, the input source's reference and gate filter, the replica and servo of the amplifier's common level (drawn) |
+| input_buffer | regulated PMOS common gate, 200 uA input source, common-centroid 10:1 and cascoded 1:1 mirrors (drawn) |
 | integrator | two-stage Miller op-amp, 0.1 + 0.2 pF cap_cmim, range switch, hard and soft reset, coarse cancel |
 | baseline_holder | clipping error transconductor, hold capacitor, freeze, correction output |
 | discriminator | cancel and threshold sources, clamped comparison node, idle-null loop, inverters |
 | peak_detector | PMOS-mirror rectifier, hold capacitor, reset and hold switches, buffer into 2 pF |
 | level_up, level_down | shifters between VDDD and VDDA |
+
+Device areas are the sum of gate, resistor and MIM areas of each schematic, and the
+drawn cells' areas are those of their layouts. Bias filters and hold capacitors returned
+to VDDA are thick-oxide PMOS capacitors, which count as MOS.
+
+| Cell | MIM (um2) | MOS (um2) | Resistors (um2) | Drawn (um2) |
+|---|---|---|---|---|
+| bias_generator | 324 | 1,725 | 16 | |
+| buffer_bias | 900 | 10,069 | 128 | 39,248 (414 x 95 um) |
+| input_buffer | 324 | 2,675 | 582 | 25,894 (126 x 205 um) |
+| integrator | 946 | 5,573 | 269 | |
+| baseline_holder | 0 | 5,539 | 144 | |
+| discriminator | 1,789 | 465 | 0 | |
+| peak_detector | 1,861 | 1,011 | 238 | |
+| level_up (five) | 20 | 40 | 0 | |
+| level_down | 0 | 2 | 0 | |
+| channel | 6,164 | 27,099 | 1,377 | |
+
+No MIM device is larger than 1,332 um2.
+
+![input buffer layout](doc/input_buffer_layout.png)
+![buffer bias layout](doc/buffer_bias_layout.png)
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
