@@ -55,6 +55,13 @@ Input buffer
   carries 35 fF, the mirror gate 160 fF and the margin is 57 to 61 degrees.
 * A dummy unit of the mirror array left with its gate on the mirror gate conducts as an
   extra diode unit. LVS catches it, and it is kept as a planted fault.
+* With the extracted netlists of both buffer cells, every whole-channel operating point
+  failed at ss_hot and under mismatch at tt, and at three of the crossing corners:
+  gmin stepping, source stepping and the transient operating point all failed and every
+  node read NaN. ``itl1=2000`` did not help, and the same decks converge on the
+  schematics. The channel's rows therefore run on the schematics, and the drawn buffer
+  is judged alone in its own configuration. The block benches ``buffer_ac``,
+  ``buffer_loop`` and ``discriminator`` converge on the extracted netlists.
 * Two wells placed back to back merge, which shorted ``source_reference`` to VDDA in the
   bias cell, and a single-segment 0.5 um rppd brings both ends out on one column, which
   shorted ``XRload_bias``. The substrate row now separates the wells and such resistors
