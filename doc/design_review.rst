@@ -26,7 +26,7 @@ the current benches show.
      - Node clamped near the first inverter's switching point, cascoded 1:1 output,
        delay budgeted with the mirror pole.
      - ``discriminator`` bench (delay, node swing); ``channel`` case "1 pC at 20 uA"
-     - held: delay 2.45 to 3.84 ns, and 1 pC at 20 uA seen, at every corner
+     - held: delay at the ``disc`` pin 2.54 to 3.81 ns on the schematic and 3.88 ns at worst with the buffer extracted, and 1 pC at 20 uA seen, at every corner
    * - R2
      - A 1 Mohm soft-reset switch driven from VDDA dumps 50 to 400 fC of channel charge
        onto 0.1 pF when the window opens.
@@ -48,7 +48,7 @@ the current benches show.
      - serious
      - Gains centred at 0.99 and 0.330 V/pC; 10:1 ratio sigma under 2%.
      - ``gain`` bench at every corner and 12 samples
-     - held: 0.918 to 1.123 V/pC over corners, 1.005 to 1.026 over 12 samples; the typical gain sits at 1.017, above the planned centre
+     - held: 0.893 to 1.096 V/pC over corners, centred between them (R22), 0.981 to 0.999 over 12 samples at tt
    * - R5
      - An asynchronous ``range`` change inside a window corrupted the held result, and the
        unused capacitor floated.
@@ -62,14 +62,14 @@ the current benches show.
      - serious
      - No bleed; diode idles near 200 uA; mirror pole at least 250 MHz at ss_hot.
      - ``buffer_ac`` at the 1:1 output, every corner
-     - held on the schematic: 163 MHz at worst; extracted buffer not drawn yet
+     - held: 121.7 MHz at worst with the buffer extracted (ss_hot, ``vref`` 2.2 V), 122.9 MHz for the drawn buffer alone
    * - R7
      - Idle currents of the discriminator were differences of large copies with about
        3 uA of offset at 3 sigma, so dark pulses fired at the 4 uA setting.
      - serious
      - Idle-null loop, frozen while busy, trims the cancel source; 1.5 uA at 3 sigma.
      - ``discriminator`` bench (idle edges, one cell does not fire); 12 samples
-     - no idle edge and one cell quiet at every corner; the 12-sample offset row is not run yet
+     - held: no idle edge and one cell quiet at every corner and in 12 samples; offset -0.90 to +0.45 uA at 3 sigma
    * - R8
      - Referring ``.noise`` to the input divided out the buffer's roll-off, so the
        estimate grew with the sweep's end.
@@ -121,7 +121,7 @@ the current benches show.
      - minor
      - Budget of 3 CPU minutes per whole-channel run.
      - CI log; README
-     - open: 30 to 50 CPU s per simulated us, 5 and 8 minutes for the two longest decks; whole runs took 19 and 26 minutes on eight cores
+     - open: about 23 CPU s per simulated us; the gain deck was shortened to 2.95 us, and the whole CI took 104 CPU minutes and 18 minutes on eight cores
    * - S1
      - ``clear`` reopened the channel while a 6 pC event that arrived in HOLD was still
        on the integrator, and an edge during the peak reset could open a window onto the
@@ -138,7 +138,7 @@ the current benches show.
      - Ratio sigma budgeted from the margin at the capacitor corners; mismatch samples
        at both capacitor corners.
      - ``gain`` bench with samples at ss_hot and ff_cold
-     - open, listed
+     - held: the project's 12-sample rows at ss_cold and ff_cold, 0.885 to 1.107 V/pC; ss_cold, not ss_hot, is the capacitor corner where the gain is lowest
    * - S3
      - Events below threshold open no window, so the holder integrated its clipped error
        while the soft reset drained them, and the baseline settled low.

@@ -23,48 +23,68 @@ the window, the hold and the resets.
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), worst over
-the corners tt, ss_hot, ss_cold and ff_cold unless the row names fewer, from the
-`signoff run signoff/frontend.toml` that `.ci/run` made of this design on 2026-12-21 in
-a fresh clone (19 minutes on eight cores; a second such run took 26). The gain rows under mismatch are 12
-fixed-seed samples at tt.
+The figures below come from three runs on 2026-12-22, all on this design:
 
-| Row | Limit | Worst | Corner | Status |
+- CI: the `signoff run signoff/frontend.toml` and `signoff run signoff/buffer.toml` that
+  `.ci/run` made in a fresh clone with an empty HOME (commit 988b26f, whose circuits are
+  those of this commit). The channel's rows run on the schematics of every block, without
+  wire estimates for the two drawn buffer cells, because the extracted netlists stop the
+  whole-channel operating point (listed in `signoff/pending`). `buffer.toml` judges the
+  drawn buffer alone on its extracted netlists.
+- Extracted: `signoff sim tb/extracted.toml buffer_ac buffer_loop discriminator --corner C`
+  for each corner, outside CI, with both buffer cells extracted (capacitance only).
+- Crossings: `make crossings`, outside CI, recorded in `doc/crossings.rst`.
+
+Each figure is the worst over tt, ss_hot, ss_cold and ff_cold unless the row names
+fewer. Figures from the schematic and from the extracted layout are given side by side
+where both were run.
+
+| Row | Limit | Schematic (CI) | Extracted | Status |
 |---|---|---|---|---|
-| Whole-channel function checks, every corner | 0 | 0 | all | met |
-| Charge gain, high range | 0.85 to 1.15 V/pC | 1.123 (0.918 at ss_cold) | ff_cold | met |
-| Charge gain, low range | 0.2805 to 0.3795 V/pC | 0.367 (0.300 at ss_cold) | ff_cold | met |
-| Charge gain, high range, 12 samples | 0.85 to 1.15 V/pC | 1.005 to 1.026 | tt | met |
-| Charge gain, low range, 12 samples | 0.2805 to 0.3795 V/pC | 0.328 to 0.333 | tt | met |
-| Integral nonlinearity, 0.1 to 2 pC | at most 1% | 0.070% | ss_cold | met |
-| Integral nonlinearity, 0.3 to 6 pC | at most 1% | 0.276% | ss_cold | met |
-| Buffer current bandwidth, 30 pF | at least 100 MHz | 163 MHz | ss_hot | met on the schematic; the row asks for the extracted buffer |
-| Buffer loop phase margin | at least 50 deg | 59.6 deg | ff_cold | met on the schematic; the row asks for the extracted buffer |
-| Discriminator delay, 4 pC at 4 uA | at most 4 ns | 2.83 ns | ss_cold | met |
-| Discriminator delay, 4 pC at 40 uA | at most 4 ns | 3.84 ns | ss_hot | met |
-| Equivalent noise charge, high range, 200 ns | at most 10 fC | 8.68 fC | tt | met (estimate from .noise) |
-| Power, idle, from a transient | at most 12 mW | 5.63 mW | tt | met |
-| Integrator loop phase margin, 0.1 / 0.3 pF | at least 45 deg | 71.6 / 62.0 deg | ff_cold | met |
-| Baseline holder loop phase margin | at least 45 deg | 63.2 deg | ff_cold | met |
-| Peak detector loop phase margin | at least 45 deg | 55.6 deg | ff_cold | met |
-| Master bias after fast and slow ramps | at least 5 uA | 7.5 uA | ss_cold | met |
+| Whole-channel function checks, tt and every corner | 0 | 0 | | met |
+| Charge gain, high range | 0.85 to 1.15 V/pC | 0.893 (ss_cold) to 1.096 (ff_cold) | | met |
+| Charge gain, low range | 0.2805 to 0.3795 V/pC | 0.295 (ss_cold) to 0.360 (ff_cold) | | met |
+| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.981 to 0.999 | | met |
+| Charge gain, low range, 12 samples at tt | 0.2805 to 0.3795 V/pC | 0.323 to 0.329 | | met |
+| Charge gain, 12 samples at ss_cold and ff_cold (own row) | both ranges' limits | 0.885 to 1.107, 0.292 to 0.364 | | met |
+| Integral nonlinearity, 0.1 to 2 pC | at most 1% | 0.070% (ss_cold) | | met |
+| Integral nonlinearity, 0.3 to 6 pC | at most 1% | 0.278% (ss_cold) | | met |
+| Buffer current bandwidth, 30 pF, worst of `vref` 1.6, 1.8, 2.2 V | at least 100 MHz | 121.1 MHz (ss_hot) | 121.7 MHz (ss_hot); 122.9 MHz alone in `buffer.toml` | met |
+| Buffer loop phase margin, worst of the three `vref` | at least 50 deg | 58.9 deg (ff_cold) | 57.1 deg (ff_cold) | met |
+| Discriminator delay at the `disc` pin, 4 pC at 4 uA | at most 4 ns | 3.17 ns (ss_hot) | 3.24 ns (ss_hot) | met |
+| Discriminator delay at the `disc` pin, 4 pC at 40 uA | at most 4 ns | 3.81 ns (ss_hot) | 3.88 ns (ss_cold) | met |
+| Equivalent noise charge, high range, 200 ns, tt | at most 10 fC | 8.71 fC | | met (estimate from .noise) |
+| Power, idle, from a transient, tt | at most 12 mW | 5.73 mW | | met |
+| Integrator loop phase margin, 0.1 / 0.3 pF | at least 45 deg | 71.4 / 61.8 deg (ff_cold) | | met |
+| Baseline holder loop phase margin | at least 45 deg | 65.8 deg (ss_cold) | | met |
+| Peak detector tracking loop / output buffer (own row) | at least 45 deg | 55.6 / 70.5 deg (ff_cold) | | met |
+| Master bias after fast and slow ramps | at least 5 uA | 7.5 uA (ss_cold) | | met |
+| Discriminator offset after the null, 12 samples at tt (own row) | within 1.5 uA at 3 sigma | -0.90 to +0.45 uA | | met |
 | Sequencer bench failures, unknowns after reset | 0 | 0, 0 | | met |
 | Baseline shift, model gain agreement | | | | not built, pending |
 | Sequencer flow slack and routing | | | | not built, pending |
-| Stretch: delay at most 2.5 ns | 2.5 ns | 3.84 ns | ss_hot | missed (stretch) |
-| Stretch: noise charge at most 6 fC | 6 fC | 8.68 fC | tt | missed (stretch) |
+| Stretch: delay at most 2.5 ns | 2.5 ns | 3.81 ns (ss_hot) | 3.88 ns (ss_cold) | missed (stretch) |
+| Stretch: noise charge at most 6 fC | 6 fC | 8.71 fC | | missed (stretch) |
+
+The drawn buffer has zero DRC errors in the kit's deck and matches its schematic (both
+cells), and its planted fault (a mirror dummy's gate on the mirror gate) fails LVS. The
+channel's planted fault (the peak detector buffer's Miller capacitor drawn a tenth of its
+value) fails the output buffer's phase-margin row at every corner.
 
 The project adds rows of its own for the loops that no limit names (the buffer's servo
-and drain regulation, the discriminator's clamp and idle-null loops), for the
-discriminator's idle behaviour, for the level shifters' safe state and for the noise
-estimate's independence of the sweep's end. The clamp loop's phase margin, 38.6 to 45.1
-degrees against 45, is the only one of them missed. `signoff/pending` lists every row
-not met and every part not built yet, with its reason.
+and drain regulation, the discriminator's clamp and idle-null loops, the peak detector's
+output buffer), for the discriminator's idle behaviour and offset, for the gain under
+mismatch where it lies nearest its limits, for the level shifters' safe state and for the
+noise estimate's independence of the sweep's end. All of them are met. At the crossing
+corners every binding row is met. `signoff/pending` lists what is not met or not built
+yet, each with its reason: the buffer's headroom at `vref` 2.2 V, the fast start, the
+channel's rows on the extracted buffer, the over-range case, the model and its rows, the
+sequencer's flow, two planted faults, the datasheet and the eight-channel step.
 
-A whole-channel transient costs 30 to 50 CPU seconds per simulated microsecond (the
-co-simulated sequencer and its 100 MHz clock included), so the `channel` deck (8.6 us)
-took 5 minutes and `linearity` (10.2 us) 8 minutes in that run, above the 3-minute
-budget that the channel's architecture sets for one whole-channel run.
+The CI run took 1,105 s of wall time on eight cores and 104 minutes of CPU time (user
+and system of every process that `.ci/run` waited for). A whole-channel transient costs
+about 23 CPU seconds per simulated microsecond, so the 40 runs of the gain deck (2.95 us)
+take about 45 CPU minutes of that.
 
 ## Commands
 
