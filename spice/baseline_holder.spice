@@ -16,8 +16,15 @@ XMfreeze_p freeze_b freeze vdda vdda sg13_hv_pmos w=1u l=0.4u
 * error transconductor
 * Both pair currents reach the output through 1:1 mirrors into a 20 pF capacitor, which sets the
 * 1 to 3 us loop time constant. The weak-inversion pair clips near 60 mV of error.
-XMpair_sense diode_sense error_input error_tail error_tail sg13_hv_pmos w=20u l=4u $ weak inversion, large against flicker
-XMpair_ref diode_ref vbl error_tail error_tail sg13_hv_pmos w=20u l=4u
+* Matched pmos followers lift both inputs by about 0.6 V, so the pair keeps its drains saturated
+* with the integrator output at 0 V, as it is while the input source's gate filter charges at
+* power-up, and the loop cannot lock up there with the correction fully on.
+XMshift_sense_source shifted_sense pbias vdda vdda sg13_hv_pmos w=1u l=10u $ 160 nA
+XMshift_sense vss error_input shifted_sense shifted_sense sg13_hv_pmos w=20u l=4u
+XMshift_ref_source shifted_ref pbias vdda vdda sg13_hv_pmos w=1u l=10u
+XMshift_ref vss vbl shifted_ref shifted_ref sg13_hv_pmos w=20u l=4u
+XMpair_sense diode_sense shifted_sense error_tail error_tail sg13_hv_pmos w=20u l=4u $ weak inversion, large against flicker
+XMpair_ref diode_ref shifted_ref error_tail error_tail sg13_hv_pmos w=20u l=4u
 XMdiode_sense diode_sense diode_sense vss vss sg13_hv_nmos w=2u l=20u $ low gm against the pair's
 XMdiode_ref diode_ref diode_ref vss vss sg13_hv_nmos w=2u l=20u
 XMsink_out error_out diode_ref vss vss sg13_hv_nmos w=2u l=20u
