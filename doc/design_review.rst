@@ -48,7 +48,7 @@ the current benches show.
      - serious
      - Gains centred at 0.99 and 0.330 V/pC; 10:1 ratio sigma under 2%.
      - ``gain`` bench at every corner and 12 samples
-     - held: 0.893 to 1.096 V/pC over corners, centred between them (R22), 0.981 to 0.999 over 12 samples at tt
+     - held: 0.893 to 1.096 V/pC over corners, centred between them (R22), 0.979 to 0.998 over 12 samples at tt
    * - R5
      - An asynchronous ``range`` change inside a window corrupted the held result, and the
        unused capacitor floated.
@@ -121,7 +121,7 @@ the current benches show.
      - minor
      - Budget of 3 CPU minutes per whole-channel run.
      - CI log; README
-     - open: about 23 CPU s per simulated us; the gain deck was shortened to 2.95 us, and the whole CI took 104 CPU minutes and 18 minutes on eight cores
+     - open: about 23 CPU s per simulated us; the gain deck was shortened to 2.95 us, and the whole CI took 102 CPU minutes and 14 minutes on eight cores
    * - S1
      - ``clear`` reopened the channel while a 6 pC event that arrived in HOLD was still
        on the integrator, and an edge during the peak reset could open a window onto the
@@ -138,7 +138,7 @@ the current benches show.
      - Ratio sigma budgeted from the margin at the capacitor corners; mismatch samples
        at both capacitor corners.
      - ``gain`` bench with samples at ss_hot and ff_cold
-     - held: the project's 12-sample rows at ss_cold and ff_cold, 0.885 to 1.107 V/pC; ss_cold, not ss_hot, is the capacitor corner where the gain is lowest
+     - held: the project's 12-sample rows at ss_cold and ff_cold, 0.883 to 1.106 V/pC; ss_cold, not ss_hot, is the capacitor corner where the gain is lowest
    * - S3
      - Events below threshold open no window, so the holder integrated its clipped error
        while the soft reset drained them, and the baseline settled low.

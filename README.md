@@ -26,7 +26,7 @@ the window, the hold and the resets.
 The figures below come from three runs on 2026-12-22, all on this design:
 
 - CI: the `signoff run signoff/frontend.toml` and `signoff run signoff/buffer.toml` that
-  `.ci/run` made in a fresh clone with an empty HOME (commit 988b26f, whose circuits are
+  `.ci/run` made in a fresh clone with an empty HOME (commit 826c66d, whose circuits are
   those of this commit). The channel's rows run on the schematics of every block, without
   wire estimates for the two drawn buffer cells, because the extracted netlists stop the
   whole-channel operating point (listed in `signoff/pending`). `buffer.toml` judges the
@@ -44,9 +44,9 @@ where both were run.
 | Whole-channel function checks, tt and every corner | 0 | 0 | | met |
 | Charge gain, high range | 0.85 to 1.15 V/pC | 0.893 (ss_cold) to 1.096 (ff_cold) | | met |
 | Charge gain, low range | 0.2805 to 0.3795 V/pC | 0.295 (ss_cold) to 0.360 (ff_cold) | | met |
-| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.981 to 0.999 | | met |
-| Charge gain, low range, 12 samples at tt | 0.2805 to 0.3795 V/pC | 0.323 to 0.329 | | met |
-| Charge gain, 12 samples at ss_cold and ff_cold (own row) | both ranges' limits | 0.885 to 1.107, 0.292 to 0.364 | | met |
+| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.979 to 0.998 | | met |
+| Charge gain, low range, 12 samples at tt | 0.2805 to 0.3795 V/pC | 0.323 to 0.328 | | met |
+| Charge gain, 12 samples at ss_cold and ff_cold (own row) | both ranges' limits | 0.883 to 1.106, 0.292 to 0.364 | | met |
 | Integral nonlinearity, 0.1 to 2 pC | at most 1% | 0.070% (ss_cold) | | met |
 | Integral nonlinearity, 0.3 to 6 pC | at most 1% | 0.278% (ss_cold) | | met |
 | Buffer current bandwidth, 30 pF, worst of `vref` 1.6, 1.8, 2.2 V | at least 100 MHz | 121.1 MHz (ss_hot) | 121.7 MHz (ss_hot); 122.9 MHz alone in `buffer.toml` | met |
@@ -55,8 +55,8 @@ where both were run.
 | Discriminator delay at the `disc` pin, 4 pC at 40 uA | at most 4 ns | 3.81 ns (ss_hot) | 3.88 ns (ss_cold) | met |
 | Equivalent noise charge, high range, 200 ns, tt | at most 10 fC | 8.71 fC | | met (estimate from .noise) |
 | Power, idle, from a transient, tt | at most 12 mW | 5.73 mW | | met |
-| Integrator loop phase margin, 0.1 / 0.3 pF | at least 45 deg | 71.4 / 61.8 deg (ff_cold) | | met |
-| Baseline holder loop phase margin | at least 45 deg | 65.8 deg (ss_cold) | | met |
+| Integrator loop phase margin, 0.1 / 0.3 pF | at least 45 deg | 72.3 / 62.6 deg (ff_cold) | | met |
+| Baseline holder loop phase margin | at least 45 deg | 64.5 deg (ss_cold) | | met |
 | Peak detector tracking loop / output buffer (own row) | at least 45 deg | 55.6 / 70.5 deg (ff_cold) | | met |
 | Master bias after fast and slow ramps | at least 5 uA | 7.5 uA (ss_cold) | | met |
 | Discriminator offset after the null, 12 samples at tt (own row) | within 1.5 uA at 3 sigma | -0.90 to +0.45 uA | | met |
@@ -81,8 +81,8 @@ yet, each with its reason: the buffer's headroom at `vref` 2.2 V, the fast start
 channel's rows on the extracted buffer, the over-range case, the model and its rows, the
 sequencer's flow, two planted faults, the datasheet and the eight-channel step.
 
-The CI run took 1,105 s of wall time on eight cores and 104 minutes of CPU time (user
-and system of every process that `.ci/run` waited for). A whole-channel transient costs
+The CI run took 834 s of wall time on eight cores and 102 minutes of CPU time (user and
+system of every process that `.ci/run` waited for). A whole-channel transient costs
 about 23 CPU seconds per simulated microsecond, so the 40 runs of the gain deck (2.95 us)
 take about 45 CPU minutes of that.
 
