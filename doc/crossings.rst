@@ -29,7 +29,7 @@ ss_cold_typical_passives
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.32594
+     - 0.32593
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
@@ -64,17 +64,17 @@ ss_cold_typical_passives
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 72.569
+     - 73.414
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 63.956
+     - 64.664
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 66.749
+     - 65.393
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -159,7 +159,7 @@ ff_hot_low_supply
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.36701
+     - 0.36699
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
@@ -194,17 +194,17 @@ ff_hot_low_supply
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 72.276
+     - 73.143
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 62.578
+     - 63.196
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 75.263
+     - 74.189
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -289,7 +289,7 @@ sf
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.32619
+     - 0.32618
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
@@ -324,17 +324,17 @@ sf
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 72.845
+     - 73.71
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 64.157
+     - 64.879
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 69.015
+     - 67.7
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -419,7 +419,7 @@ fs
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.32473
+     - 0.32472
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
@@ -454,17 +454,17 @@ fs
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 72.574
+     - 73.444
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 64.062
+     - 64.82
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 68.52
+     - 67.211
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -549,7 +549,7 @@ ss_bcs_passives
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.37045
+     - 0.37044
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
@@ -584,17 +584,17 @@ ss_bcs_passives
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 72.647
+     - 73.445
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 62.942
+     - 63.461
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 75.435
+     - 74.373
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -674,12 +674,12 @@ ff_wcs_passives
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 0.88591
+     - 0.8859
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.2922
+     - 0.29219
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
@@ -714,17 +714,17 @@ ff_wcs_passives
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 73.206
+     - 74.097
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 65.49
+     - 66.335
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 64.975
+     - 63.599
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
