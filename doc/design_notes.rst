@@ -62,6 +62,26 @@ Input buffer
   schematics. The channel's rows therefore run on the schematics, and the drawn buffer
   is judged alone in its own configuration. The block benches ``buffer_ac``,
   ``buffer_loop`` and ``discriminator`` converge on the extracted netlists.
+
+  The cause was narrowed with the ``channel`` deck at ss_hot, run by hand from the
+  extracted configuration's run folder. With ``input_buffer`` extracted and
+  ``buffer_bias`` from its schematic the operating point fails, and the other way round
+  it converges. The extracted core holds 214 MOS devices, one per drawn finger. With
+  the fingers of each device joined back into one instance (40 devices, the same circuit
+  at DC) the operating point converges, while every other change kept it failing: the
+  parasitic capacitors and the floating resistor-body nodes removed, the resistor
+  segments joined, junction areas and ``pre_layout`` dropped, every finger in one
+  orientation, ``gmin``, ``pivrel``, ``abstol``, ``rshunt=1e12``, KLU, ``optran``, and
+  more gmin and source steps. Splitting the fingers of any quarter of the devices alone
+  converges, and half of them fails. The values are NaN after the first iteration, and
+  the operating points that do converge agree with the schematic's within 20 mV at every
+  node. Node sets taken from a converged run at the same corner let it converge, while
+  those from tt did not at ss_hot, so no fixed set can be committed. Of the whole-channel
+  ``channel`` runs on the extracted buffer, tt and ff_cold meet their row and ss_hot and
+  ss_cold fail their operating point. The extraction does not merge parallel fingers and
+  cannot be told to, so the channel's rows on the extracted buffer stay open as a
+  limitation of the sign-off flow's netlists in ngspice.
+
 * Two wells placed back to back merge, which shorted ``source_reference`` to VDDA in the
   bias cell, and a single-segment 0.5 um rppd brings both ends out on one column, which
   shorted ``XRload_bias``. The substrate row now separates the wells and such resistors
@@ -210,7 +230,39 @@ Start-up
      failed, and a slower release moved the operating point to another state. The
      controls were taken out of the channel.
 
-  The holder's input followers from attempt 2 are kept. The fast start stays open.
+  7. The controls of attempts 4 and 5 were put back, with the holder's input followers
+     of attempt 2, once the channel's rows ran on the buffer's schematics. The start-up
+     bench met its row at the four corners, but at tt the baseline lay 7.3 mV from
+     ``vbl`` at 46 us, still rising. While ``rst_n`` was low the integrator's output swung
+     between 0.17 and 0.59 V with a period of 2 us: the holder's loop with its twenty-fold
+     start mirrors crossed over near 520 kHz, beside the soft reset's pole (1 Mohm on
+     0.1 or 0.3 pF), with -37 degrees of margin. The release caught the swing at a random
+     phase, and the normal loop took the rest at its 2.2 us time constant.
+  8. A start-up soft reset beside the soft reset while ``ready`` is low, first eleven
+     switch widths on the soft reset's replica bias, lowered the integrator's idle
+     transimpedance about twelvefold and raised its pole as much, so the start loop
+     crossed over near 120 kHz with 62 degrees at tt. Smaller start mirrors alone were not
+     enough: at 2.5 times they still left 26 degrees at tt. ``holder_loop`` now also
+     breaks the loop in the start-up state, with a row of the project's own at 45
+     degrees. The channel's benches held ``rst_n`` low in their operating point and
+     released it at 50 ns, so their first event met the release's kick: the baseline
+     read 13 mV high at 1 us.
+  9. The channel's benches now start with ``rst_n`` high and pulse it low for 50 ns, and
+     the integrator's start control turns over in about half a microsecond, so a short
+     reset of the logic leaves it out of the start-up state. With the soft reset's
+     replica bias switched onto the start device's gate, the switch that grounded that
+     gate turned on while the pass was still on, pulled the 1 pF replica node down and
+     left the integrator's output 240 mV high for 1.5 us after the release. The start
+     device's gate is now the control itself, at VDDA, on a short narrow device (0.3/6 um,
+     about 70 kohm in parallel) that carries about a tenth of the channel charge. The
+     start loop crosses over at 94 to 106 kHz with 64.3 degrees at worst (ss_hot),
+     against 61.1 degrees for the normal loop (ff_cold). With ``ready`` rising at 40 us,
+     the baseline lies within 1.9 mV of ``vbl`` at 46 us at every corner (0.05 mV at
+     tt), no ``disc`` edge comes after the release, and the first 1 pC event reads
+     -10.2% to +10.4% from 1 pC, the corners' gain spread (``signoff sim`` of
+     ``channel_startup`` and ``holder_loop`` at each corner).
+
+  The holder's input followers from attempt 2 are kept.
 
 Noise
 -----
@@ -270,13 +322,24 @@ Benches and measurements
   ``fork``/``join_none`` blocks in automatic tasks lost pulses, so the sequencer bench
   counts unknown bits with ``$countbits`` and drives pulses with intra-assignment
   nonblocking delays.
-* Block benches held the buffer's outputs with ideal sources. Run with the real integrator,
-  holder and discriminator behind 0 V ammeters on the first-cut buffer, the bandwidth,
-  input resistance, ratio and margins moved by under 1%, and the loop benches with the
-  buffer's real 10:1 copy moved by about 1 degree. With the drawn buffer those benches'
-  operating points failed (gmin and source stepping, then a transient operating point in
-  a dead state), so the bench holds the outputs again and the loop benches sink a 20 uA
-  idle current.
+* Block benches held the buffer's outputs with ideal sources, and the loop benches sank a
+  20 uA idle current in place of the buffer's 10:1 copy. They now load the buffer with the
+  real integrator, holder and discriminator through 0 V ammeters, and the loop benches
+  take the real buffer's 10:1 copy, all on the buffer's schematics. Against the held
+  benches, run from the same tree with ``signoff sim`` at each corner: the bandwidth rose
+  3.1% at tt (201.39 against 195.25 MHz at ``vref`` 1.8 V) and 3.0% at the worst case
+  (124.75 against 121.14 MHz, ss_hot, 2.2 V); the input resistance did not move (54.18
+  ohm, ss_hot, 2.2 V); the 10:1 ratio error moved from -0.210 to -0.226% at tt and from
+  0.651 to 0.634% at ss_hot; the buffer loop's margin fell 0.2 degrees (60.87 against
+  61.07 at tt, 63.95 against 64.13 at ss_hot). The integrator loop's margins fell 0.9 and
+  0.5 degrees at tt (72.56 and 64.24 against 73.48 and 64.72) and about 1 degree at
+  ff_cold (71.21 and 62.07 against 72.3 and 62.6 in the last CI run); the holder's did not
+  move at tt (67.46) and fell 2.8 degrees at ss_cold (61.74 against 64.5 in the last CI
+  run). The sweeps of ``buffer_ac`` hold the summing and comparison nodes
+  through 10 and 1 ohm, switched in only for the sweeps, since the integrator and
+  discriminator cannot take the 10:1 and 1:1 copies of a 400 uA input at DC. The drawn
+  buffer's operating points in these benches failed before, and the channel's rows now
+  run on the schematics (see the extracted netlist above).
 * The buffer benches ran at ``vref`` 1.8 V only. They now take each figure as the worst of
   1.6, 1.8 and 2.2 V.
 * A whole-channel run costs about 23 CPU s per simulated us with the sequencer and its

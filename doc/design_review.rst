@@ -185,15 +185,17 @@ the current benches show.
      - serious
      - Filters and hold capacitors returned to VDDA are thick-oxide PMOS capacitors.
      - DRC of the drawn buffer; README lists MIM and device areas
-     - held: no MIM device over 1,332 um2, 6,165 um2 in the channel, DRC clean
+     - held: no MIM device over 1,332 um2, 6,816 um2 in the channel, DRC clean
    * - R19
      - The slow gate filters (50 ms and 0.2 s) and the holder start from the operating point
        in every bench, and no run shows the channel coming up.
      - serious
-     - Filters bypassed and loops sped up while ``rst_n`` is low, then released.
-     - whole-channel start-up bench
-     - open: six attempts in the design notes; the release of the bypasses fired the
-       discriminator with the drawn buffer, so they were taken out
+     - Filters bypassed, the holder's output mirrored twenty-fold and the integrator's
+       soft reset lowered while ``rst_n`` is low, then released.
+     - ``channel_startup`` at every corner; ``holder_loop`` in the start-up state
+     - held on the schematic at every corner: baseline within 1.9 mV 6 us after the
+       release, no edge after it, first event within 10.4%, and 64.3 degrees at worst in
+       the holder's start-up loop; not run with the drawn buffer
    * - R20
      - The peak detector's output buffer is a feedback amplifier with no stability figure.
      - serious
@@ -205,9 +207,8 @@ the current benches show.
      - minor
      - Each block loaded with its next stage through 0 V ammeters.
      - ``buffer_ac``, ``buffer_loop``, ``integrator_loop``, ``holder_loop``
-     - run on the first-cut buffer: figures moved under 1% (buffer) and about 1 degree
-       (loops); with the drawn buffer those operating points failed, so the benches hold
-       the nodes again
+     - held on the buffer's schematics: the bandwidth rose 3%, the ratio error moved
+       under 0.02 points and the loop margins fell by at most 2.8 degrees (holder, ss_cold)
    * - R22
      - The high range reached 1.123 V/pC at ff_cold, 2.4% inside its limit, and mismatch was
        sampled at tt only.

@@ -1,4 +1,4 @@
-.subckt baseline_holder sense correction vbl freeze error_out hold ibias vdda vss
+.subckt baseline_holder sense correction vbl freeze error_out hold ready ibias vdda vss
 
 * bias
 XMbias ibias ibias vss vss sg13_hv_nmos w=4u l=1u $ 10 uA reference diode
@@ -34,6 +34,17 @@ XMsource_out error_out source_diode vdda vdda sg13_hv_pmos w=2u l=20u
 
 * hold capacitor
 XChold vdda hold vdda vdda sg13_hv_pmos w=240u l=20u ng=12 $ 20 pF of thick oxide, to vdda like the output gate, which keeps it inverted
+
+* start-up output mirrors, until ready
+* Extra output mirrors, with the pair at its own bias, slew 20 pF about twenty times faster.
+* The integrator's start-up soft reset keeps this loop's crossover below its pole.
+* Both switches are nmos, so they open together.
+XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMstart_p start ready vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMsink_start sink_start diode_ref vss vss sg13_hv_nmos w=8u l=4u $ shorter than the diode, so its gate loads the diode little
+XMsink_switch error_out start sink_start vss sg13_hv_nmos w=1u l=0.45u
+XMsource_start source_start source_diode vdda vdda sg13_hv_pmos w=8u l=4u
+XMsource_switch source_start start error_out vss sg13_hv_nmos w=1u l=0.45u $ nmos like the sink's switch, so both open together
 
 * output transconductor
 XMcorrection correction hold correction_source correction_source sg13_hv_pmos w=16u l=8u $ own well, long against flicker

@@ -1,4 +1,4 @@
-.subckt buffer_bias vref common ibias pmos_bias load_bias source_gate servo_out vdda vss
+.subckt buffer_bias vref common ibias pmos_bias load_bias source_gate servo_out ready vdda vss
 
 * bias references
 XMbias ibias ibias vss vss sg13_hv_nmos w=8u l=2u $ 10 uA unit for every nmos sink
@@ -23,6 +23,15 @@ XMfilter_n_source filter_gate_n pmos_bias vdda vdda sg13_hv_pmos w=0.5u l=40u $ 
 XMfilter_n_bias filter_gate_n filter_gate_n source_reference vss sg13_hv_nmos w=0.5u l=3u
 XMfilter_n source_reference filter_gate_n source_gate vss sg13_hv_nmos w=0.3u l=400u $ about 550 Mohm
 XCfilter vdda source_gate vdda vdda sg13_hv_pmos w=280u l=25u ng=14 $ 30 pF of thick oxide, the gate sits about 1.6 V below vdda
+
+* start-up bypass of the source gate filter, until ready
+* The reference charges the 30 pF directly, in about 15 us from power-up. The bypass joins two
+* nodes at one level, so it leaks nothing into the filtered gate, and its control turns over in
+* about a microsecond, so the release does not kick the gate.
+XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=40u
+XMstart_p start ready vdda vdda sg13_hv_pmos w=0.5u l=40u
+XCstart start vss cap_cmim w=18u l=18u $ 0.5 pF
+XMfilter_bypass source_reference start source_gate vss sg13_hv_nmos w=2u l=0.45u
 
 * regulation amplifier load bias
 * The loads are degenerated, so their reference is degenerated in proportion.

@@ -8,12 +8,12 @@
 Xbias vdda vss bias_buffer bias_integrator bias_holder bias_discriminator bias_peak bias_generator
 
 * input stage
-Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda vss buffer_bias
+Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo ready_a vdda vss buffer_bias
 Xbuffer in vref summing comparison regulation regulation amplifier_drain amplifier_drain servo common bias_buffer pmos_bias load_bias source_gate vdda vss input_buffer
 
 * charge path
-Xintegrator summing integrator_out integrator_out vbl window_a int_reset_a range_a bias_integrator vdda vss integrator
-Xholder integrator_out summing vbl busy_a holder_error holder_error bias_holder vdda vss baseline_holder
+Xintegrator summing integrator_out integrator_out vbl window_a int_reset_a range_a ready_a bias_integrator vdda vss integrator
+Xholder integrator_out summing vbl busy_a holder_error holder_error ready_a bias_holder vdda vss baseline_holder
 Xpeak integrator_out vout vbl window_a peak_arm_a bias_peak vdda vss peak_loop peak_loop peak_feedback peak_feedback peak_detector
 
 * timing path
@@ -21,7 +21,7 @@ Xdiscriminator comparison ith discriminator_out busy_a bias_discriminator vdda v
 Xlevel_down discriminator_out disc_core vdda vddd vss level_down
 
 * sequencer and level shifters
-Xsequencer clk rst_n trig clear range disc_core disc valid busy pileup window_a int_reset_a peak_arm_a busy_a range_a vdda vddd vss sequencer_interface
+Xsequencer clk rst_n trig clear range disc_core disc valid busy pileup window_a int_reset_a peak_arm_a busy_a range_a ready_a vdda vddd vss sequencer_interface
 
 * wire estimates
 Cwire_summing summing vss 10f

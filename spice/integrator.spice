@@ -1,4 +1,4 @@
-.subckt integrator summing out feedback vbl window hard_reset range ibias vdda vss
+.subckt integrator summing out feedback vbl window hard_reset range ready ibias vdda vss
 
 * bias
 * The nmos mirrors are degenerated and large, so their flicker noise stays off the summing node.
@@ -79,6 +79,20 @@ XMfilter_p_sink filter_gate_p ibias vss vss sg13_hv_nmos w=0.5u l=40u $ a few nA
 XMfilter_p_bias filter_gate_p filter_gate_p cancel_diode cancel_diode sg13_hv_pmos w=0.5u l=3u
 XMcancel_filter_p cancel_diode filter_gate_p cancel_gate cancel_diode sg13_hv_pmos w=0.3u l=400u
 XCcancel vdda cancel_gate vdda vdda sg13_hv_pmos w=240u l=20u ng=12 $ 20 pF of thick oxide, the gate sits about 2 V below vdda
+
+* start-up bypass of the cancel gate filter, closed until ready
+* The control turns over in about a microsecond, so a short reset of the logic leaves the
+* integrator out of its start-up state.
+XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=40u
+XMstart_p start ready vdda vdda sg13_hv_pmos w=0.5u l=40u
+XCstart start vss cap_cmim w=18u l=18u $ 0.5 pF
+XMcancel_bypass cancel_diode start cancel_gate vss sg13_hv_nmos w=1u l=1u $ tens of kohm, settles 20 pF within a microsecond
+
+* start-up soft reset, on until ready
+* With its gate on the control at vdda it lowers the soft reset to about 70 kohm, so the holder's
+* twenty-fold start-up loop crosses over near 100 kHz, below this reset's pole. Short and narrow,
+* it carries little channel charge onto the summing node at the release.
+XMsoft_start feedback start summing vss sg13_hv_nmos w=0.3u l=6u
 
 * wire estimates
 Cwire_summing summing vss 10f

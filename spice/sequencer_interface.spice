@@ -1,4 +1,4 @@
-.subckt sequencer_interface clk rst_n trig clear range disc_in disc valid busy pileup window_a int_reset_a peak_arm_a busy_a range_a vdda vddd vss
+.subckt sequencer_interface clk rst_n trig clear range disc_in disc valid busy pileup window_a int_reset_a peak_arm_a busy_a range_a ready_a vdda vddd vss
 
 * into the event domain at vddd/2
 * the pins go straight into the bridges, because a clock receiver in the analog
@@ -22,6 +22,7 @@ Xdrive_int_reset int_reset_core int_reset_v vddd vss sg13g2_buf_1
 Xdrive_peak_arm peak_arm_core peak_arm_v vddd vss sg13g2_buf_1
 Xdrive_busy busy_core busy_v vddd vss sg13g2_buf_1
 Xdrive_range range_q_core range_v vddd vss sg13g2_buf_1
+Xdrive_ready ready_core rst_n vddd vss sg13g2_buf_1
 
 * analog controls
 Xup_window window_core window_a vddd vdda vss level_up
@@ -29,6 +30,7 @@ Xup_int_reset int_reset_core int_reset_a vddd vdda vss level_up
 Xup_peak_arm peak_arm_core peak_arm_a vddd vdda vss level_up
 Xup_busy busy_core busy_a vddd vdda vss level_up
 Xup_range range_q_core range_a vddd vdda vss level_up
+Xup_ready ready_core ready_a vddd vdda vss level_up
 
 * pin drivers
 Xpin_disc disc disc_in vddd vss sg13g2_buf_8

@@ -14,24 +14,29 @@ Xreferences vref vbl module_references reference={reference}
 Xdetector in sipm_detector
 Isignal 0 in dc 0 ac 1
 
-* unused bias legs into block-like diodes
-XMintegrator_leg bias_integrator bias_integrator 0 0 sg13_hv_nmos w=8u l=2u
-XMholder_leg bias_holder bias_holder 0 0 sg13_hv_nmos w=8u l=2u
-XMdiscriminator_leg bias_discriminator bias_discriminator 0 0 sg13_hv_nmos w=8u l=2u
+* unused bias leg into a block-like diode
 XMpeak_leg bias_peak bias_peak 0 0 sg13_hv_nmos w=8u l=2u
 
 * input stage
-Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda 0 buffer_bias
+Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda vdda 0 buffer_bias
 Xbuffer in vref buffer_summing buffer_comparison regulation regulation cascode cascode servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
 
-* outputs held at the summing node and at the comparison node's idle level, through ammeters
-* The real integrator and discriminator in their place made the operating point fail at
-* ss_hot, so the levels are held by the bench.
-Vsumming summing_source 0 0.3
-Rsumming summing_source summing 10
+* next stages in idle, through ammeters
 Vsumming_ammeter summing buffer_summing 0
-Vcomparison comparison 0 1.7
+Xintegrator summing integrator_out integrator_out vbl idle idle idle vdda bias_integrator vdda 0 integrator
+Xholder integrator_out summing vbl idle holder_error holder_error vdda bias_holder vdda 0 baseline_holder
 Vcomparison_ammeter comparison buffer_comparison 0
+Xdiscriminator comparison threshold discriminator_out idle bias_discriminator vdda 0 null null clamp clamp discriminator
+Ithreshold threshold 0 4u
+Vidle idle 0 0
+
+* level holders for the dc sweeps
+* Open in the ac runs. In the sweeps they hold the summing node, since the integrator cannot
+* take a dc signal, and the comparison node, which the clamp would otherwise move.
+Vsumming_level summing_level 0 0.3
+Rsumming_hold summing_level summing 1e12
+Vcomparison_level comparison_level 0 1.7
+Rcomparison_hold comparison_level comparison 1e12
 
 .control
 * results pass between runs as shell variables, since each analysis opens a new plot
@@ -72,6 +77,8 @@ foreach reference 1.6 1.8 2.2
   echo "rin_{$label}_ohm = $&rin"
 
   * input held at vref from idle to the 6 pC peak
+  alter rsumming_hold = 10
+  alter rcomparison_hold = 1
   dc Isignal 0 137u 1u
   let error = abs(v(in) - v(vref)) * 1000
   let vin_error = vecmax(error)
@@ -87,6 +94,8 @@ foreach reference 1.6 1.8 2.2
   end
   let summing_shift = (v(summing)[last] - v(summing)[0]) * 1000
   echo "summing_shift_{$label}_mv = $&summing_shift"
+  alter rsumming_hold = 1e12
+  alter rcomparison_hold = 1e12
 end
 
 echo "bandwidth_mhz = $worst_bandwidth"

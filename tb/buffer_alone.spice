@@ -21,7 +21,7 @@ Vsumming_ammeter summing_level summing 0
 Vcomparison comparison_level 0 1.6
 Vcomparison_ammeter comparison_level comparison 0
 
-Xbuffer_bias vref common ibias pmos_bias load_bias source_gate servo vdda 0 buffer_bias
+Xbuffer_bias vref common ibias pmos_bias load_bias source_gate servo vdda vdda 0 buffer_bias
 Xbuffer in vref summing comparison regulation regulation cascode cascode servo common ibias pmos_bias load_bias source_gate vdda 0 input_buffer
 
 .control

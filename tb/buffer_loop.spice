@@ -13,10 +13,7 @@ Xreferences vref vbl module_references reference={reference}
 * detector at idle
 Xdetector in sipm_detector
 
-* unused bias legs into block-like diodes
-XMintegrator_leg bias_integrator bias_integrator 0 0 sg13_hv_nmos w=8u l=2u
-XMholder_leg bias_holder bias_holder 0 0 sg13_hv_nmos w=8u l=2u
-XMdiscriminator_leg bias_discriminator bias_discriminator 0 0 sg13_hv_nmos w=8u l=2u
+* unused bias leg into a block-like diode
 XMpeak_leg bias_peak bias_peak 0 0 sg13_hv_nmos w=8u l=2u
 
 * probes at the three break points, each a 0 V source in series and a 0 A current source
@@ -28,17 +25,17 @@ Vdrain_probe cascode_gate drain_amplifier_out dc 0 ac 0
 Idrain_probe 0 cascode_gate dc 0 ac 0
 
 * input stage
-Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo_out vdda 0 buffer_bias
+Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo_out vdda vdda 0 buffer_bias
 Xbuffer in vref buffer_summing buffer_comparison amplifier_out cg_gate drain_amplifier_out cascode_gate shifter_gate common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
 
-* outputs held at the summing node and at the comparison node's idle level, through ammeters
-* The real integrator and discriminator in their place made the operating point fail at
-* ss_hot, so the levels are held by the bench.
-Vsumming summing_source 0 0.3
-Rsumming summing_source summing 10
+* next stages in idle, through ammeters
 Vsumming_ammeter summing buffer_summing 0
-Vcomparison comparison 0 1.7
+Xintegrator summing integrator_out integrator_out vbl idle idle idle vdda bias_integrator vdda 0 integrator
+Xholder integrator_out summing vbl idle holder_error holder_error vdda bias_holder vdda 0 baseline_holder
 Vcomparison_ammeter comparison buffer_comparison 0
+Xdiscriminator comparison threshold discriminator_out idle bias_discriminator vdda 0 null null clamp clamp discriminator
+Ithreshold threshold 0 4u
+Vidle idle 0 0
 
 .control
 * results pass between runs as shell variables, since each analysis opens a new plot

@@ -14,7 +14,9 @@ Cthreshold ith 0 1p
 * readout pins through 50 ohm
 Vclk clk_source 0 pulse(0 {vddd} 3n 0.2n 0.2n 4.8n 10n)
 Rclk clk_source clk 50
-Vrst rst_source 0 pwl(0 0 50n 0 50.2n {vddd})
+* rst_n is high in the operating point, so the channel starts settled out of its start-up
+* state, and falls at 1 ns so that the co-simulated logic sees the edge that resets it.
+Vrst rst_source 0 pwl(0 {vddd} 1n {vddd} 1.2n 0 50n 0 50.2n {vddd})
 Rrst rst_source rst_n 50
 Rtrig trig_source trig 50
 Rclear clear_source clear 50

@@ -2,7 +2,7 @@ baseline holder loop stability
 
 .include sources.spice
 
-.param range_state=0
+.param range_state=0 ready_state=1
 
 * supplies, bias and references
 Vdda vdda 0 {vdd}
@@ -20,18 +20,22 @@ Vfreeze freeze_source 0 0
 Rfreeze freeze_source freeze 1k
 Varm arm_source 0 0
 Rarm arm_source arm 1k
+* ready low is the start-up state, with the holder's start mirrors and the filter bypasses on
+Vready ready_source 0 {ready_state*vdd}
+Rready ready_source ready 1k
 
-* 10:1 mirror output on the summing node
-* The real buffer in its place made the operating point fail once the buffer was drawn, so the
-* bench sinks its idle current, which moved the margins by about 1 degree on the schematic.
-Iidle summing 0 20u
-Cmirror summing 0 50f
-Rbuffer_leg bias_buffer 0 50k
-Rdiscriminator_leg bias_discriminator 0 50k
+* input buffer at idle, its 10:1 copy on the summing node and its 1:1 copy into the discriminator
+Xdetector in sipm_detector
+Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo ready vdda 0 buffer_bias
+Xbuffer in vref summing comparison regulation regulation amplifier_drain amplifier_drain servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
+Xthreshold ith threshold_sink current=10u
+Xdiscriminator comparison ith discriminator_out freeze bias_discriminator vdda 0 null null clamp clamp discriminator
+Cdiscriminator_load discriminator_out 0 20f
+Cwire_summing summing 0 10f
 
 .nodeset v(out)=0.3 v(summing)=0.3
-Xintegrator summing out out vbl window hard_reset range bias_integrator vdda 0 integrator
-Xholder out summing vbl freeze error_out hold bias_holder vdda 0 baseline_holder
+Xintegrator summing out out vbl window hard_reset range ready bias_integrator vdda 0 integrator
+Xholder out summing vbl freeze error_out hold ready bias_holder vdda 0 baseline_holder
 Xpeak out vout vbl window arm bias_peak vdda 0 peak_loop peak_loop peak_feedback peak_feedback peak_detector
 Cadc vout 0 2p
 
@@ -40,9 +44,11 @@ Vprobe hold error_out dc 0 ac 0
 Iprobe 0 hold dc 0 ac 0
 
 .control
+foreach ready 1 0
 set worst_margin = 1000
 set lowest_crossover = 1e12
 foreach range 0 1
+  alterparam ready_state = $ready
   alterparam range_state = $range
   reset
   save v(hold) v(error_out) i(vprobe)
@@ -66,7 +72,7 @@ foreach range 0 1
     let margin = margin - 360*floor((margin + 180)/360)
   end
   let crossover_khz = crossover/1e3
-  echo "range $range: crossover $&crossover_khz kHz, margin $&margin deg"
+  echo "ready $ready, range $range: crossover $&crossover_khz kHz, margin $&margin deg"
   if margin < $worst_margin
     set worst_margin = "$&margin"
   end
@@ -75,8 +81,14 @@ foreach range 0 1
   end
   destroy all
 end
-echo "phase_margin_deg = $worst_margin"
-echo "crossover_khz = $lowest_crossover"
+if $ready = 1
+  echo "phase_margin_deg = $worst_margin"
+  echo "crossover_khz = $lowest_crossover"
+else
+  echo "start_phase_margin_deg = $worst_margin"
+  echo "start_crossover_khz = $lowest_crossover"
+end
+end
 .endc
 
 .end

@@ -21,20 +21,21 @@ Rfreeze freeze_source freeze 1k
 Varm arm_source 0 0
 Rarm arm_source arm 1k
 
-* 10:1 mirror output on the summing node
-* The real buffer in its place made the operating point fail once the buffer was drawn, so the
-* bench sinks its idle current, which moved the margins by about 1 degree on the schematic.
-Iidle summing 0 20u
-Cmirror summing 0 50f
-Rbuffer_leg bias_buffer 0 50k
-Rdiscriminator_leg bias_discriminator 0 50k
+* input buffer at idle, its 10:1 copy on the summing node and its 1:1 copy into the discriminator
+Xdetector in sipm_detector
+Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda vdda 0 buffer_bias
+Xbuffer in vref summing comparison regulation regulation amplifier_drain amplifier_drain servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
+Xthreshold ith threshold_sink current=10u
+Xdiscriminator comparison ith discriminator_out freeze bias_discriminator vdda 0 null null clamp clamp discriminator
+Cdiscriminator_load discriminator_out 0 20f
+Cwire_summing summing 0 10f
 
 * The window state has no dc path of its own. The holder stays closed (its loop crosses over below
 * 120 khz) and 100 mohm across the feedback capacitor adds a pole below 20 khz, both far below crossover.
 Rdc_path feedback summing 100meg
 .nodeset v(out)=0.3 v(feedback)=0.3 v(summing)=0.3
-Xintegrator summing out feedback vbl window hard_reset range bias_integrator vdda 0 integrator
-Xholder out summing vbl freeze holder_loop holder_loop bias_holder vdda 0 baseline_holder
+Xintegrator summing out feedback vbl window hard_reset range vdda bias_integrator vdda 0 integrator
+Xholder out summing vbl freeze holder_loop holder_loop vdda bias_holder vdda 0 baseline_holder
 Xpeak out vout vbl window arm bias_peak vdda 0 peak_loop peak_loop peak_feedback peak_feedback peak_detector
 Cadc vout 0 2p
 

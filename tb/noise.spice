@@ -16,10 +16,10 @@ Itest 0 summing dc 0 ac 0
 
 * analog chain, controls held at the idle levels
 Xbias vdda 0 bias_buffer bias_integrator bias_holder bias_discriminator bias_peak bias_generator
-Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda 0 buffer_bias
+Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda vdda 0 buffer_bias
 Xbuffer in vref summing comparison regulation regulation amplifier_drain amplifier_drain servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
-Xintegrator summing out out vbl 0 0 0 bias_integrator vdda 0 integrator
-Xholder out summing vbl 0 holder_error holder_hold bias_holder vdda 0 baseline_holder
+Xintegrator summing out out vbl 0 0 0 vdda bias_integrator vdda 0 integrator
+Xholder out summing vbl 0 holder_error holder_hold vdda bias_holder vdda 0 baseline_holder
 
 * The transimpedances are taken with the holder loop open above dc, as the freeze leaves it
 * in a window, and the noise with the loop closed, as in idle, where it tracks slow noise.

@@ -123,10 +123,10 @@ and level shifters around it. The benches in `tb/` include the top netlist.
 | Cell | Content |
 |---|---|
 | bias_generator | constant-gm reference on rppd with start-up, five 10 uA legs |
-| buffer_bias | the buffer's bias references, the input source's reference and gate filter, the replica and servo of the amplifier's common level (drawn) |
+| buffer_bias | the buffer's bias references, the input source's reference and gate filter with its start-up bypass, the replica and servo of the amplifier's common level (drawn) |
 | input_buffer | regulated PMOS common gate, 200 uA input source, common-centroid 10:1 and cascoded 1:1 mirrors (drawn) |
-| integrator | two-stage Miller op-amp, 0.1 + 0.2 pF cap_cmim, range switch, hard and soft reset, coarse cancel |
-| baseline_holder | clipping error transconductor, hold capacitor, freeze, correction output |
+| integrator | two-stage Miller op-amp, 0.1 + 0.2 pF cap_cmim, range switch, hard and soft reset, coarse cancel, start-up soft reset and cancel-filter bypass |
+| baseline_holder | clipping error transconductor, hold capacitor, freeze, correction output, start-up output mirrors |
 | discriminator | cancel and threshold sources, clamped comparison node, idle-null loop, inverters |
 | peak_detector | PMOS-mirror rectifier, hold capacitor, reset and hold switches, buffer into 2 pF |
 | level_up, level_down | shifters between VDDD and VDDA |
@@ -138,15 +138,15 @@ to VDDA are thick-oxide PMOS capacitors, which count as MOS.
 | Cell | MIM (um2) | MOS (um2) | Resistors (um2) | Drawn (um2) |
 |---|---|---|---|---|
 | bias_generator | 324 | 1,725 | 16 | |
-| buffer_bias | 900 | 10,069 | 128 | 39,248 (414 x 95 um) |
+| buffer_bias | 1,224 | 10,109 | 128 | 39,248 (414 x 95 um) |
 | input_buffer | 324 | 2,675 | 582 | 25,894 (126 x 205 um) |
-| integrator | 946 | 5,573 | 269 | |
-| baseline_holder | 0 | 5,539 | 144 | |
+| integrator | 1,270 | 5,616 | 269 | |
+| baseline_holder | 0 | 5,605 | 144 | |
 | discriminator | 1,789 | 465 | 0 | |
 | peak_detector | 1,861 | 1,011 | 238 | |
-| level_up (five) | 20 | 40 | 0 | |
+| level_up (six) | 24 | 48 | 0 | |
 | level_down | 0 | 2 | 0 | |
-| channel | 6,164 | 27,099 | 1,377 | |
+| channel | 6,816 | 27,256 | 1,377 | |
 
 No MIM device is larger than 1,332 um2.
 
