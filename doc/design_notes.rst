@@ -332,10 +332,20 @@ Benches and measurements
   ohm, ss_hot, 2.2 V); the 10:1 ratio error moved from -0.210 to -0.226% at tt and from
   0.651 to 0.634% at ss_hot; the buffer loop's margin fell 0.2 degrees (60.87 against
   61.07 at tt, 63.95 against 64.13 at ss_hot). The integrator loop's margins fell 0.9 and
-  0.5 degrees at tt (72.56 and 64.24 against 73.48 and 64.72) and about 1 degree at
-  ff_cold (71.21 and 62.07 against 72.3 and 62.6 in the last CI run); the holder's did not
+  0.5 degrees at tt (72.57 and 64.24 against 73.48 and 64.72) and about 1 degree at
+  ff_cold (71.22 and 62.07 against 72.3 and 62.6 in the last CI run); the holder's did not
   move at tt (67.46) and fell 2.8 degrees at ss_cold (61.74 against 64.5 in the last CI
-  run). The sweeps of ``buffer_ac`` hold the summing and comparison nodes
+  run).
+* With the real copy in ``integrator_loop``, the open window's operating point, which has
+  no dc path but 100 Mohm and the holder's loop, failed at three corners in CI and, with
+  other dc paths (10 Mohm, 1 Mohm, the hold node held), failed or settled with the
+  integrator railed and the buffer off. Stepping the window up from the closed state
+  jumped to such a state at half the supply. The open window now starts from the closed
+  window's solution without a reset, with the hold node held at its closed-window level
+  and a 1 MH inductor from the output to the summing node, open four decades below the
+  crossover; all sixteen operating points settle at the baseline. The bench now fails the
+  row when an operating point leaves the integrator's output more than 50 mV from its
+  baseline, which caught one such state at ss_cold that still gave a margin. The sweeps of ``buffer_ac`` hold the summing and comparison nodes
   through 10 and 1 ohm, switched in only for the sweeps, since the integrator and
   discriminator cannot take the 10:1 and 1:1 copies of a 400 uA input at DC. The drawn
   buffer's operating points in these benches failed before, and the channel's rows now

@@ -167,3 +167,15 @@ No MIM device is larger than 1,332 um2.
 | valid, busy, pileup | output | VDDD | peak held; channel busy; a second discriminator edge while busy |
 | vout | output | 0.3 to 2.55 V | held peak, into a 2 pF ADC sampling load |
 | vdda, vddd, vss | supply | | 3.3 V, 1.2 V, ground |
+
+## Start-up
+
+Hold `rst_n` low while VDDA and VDDD come up. While it is low the input source's and the
+coarse cancel's gate filters are bypassed, the holder's output is mirrored twenty-fold
+and the integrator's soft reset is lowered, so the slow loops settle in microseconds
+instead of the filters' 50 ms and 0.2 s. The whole-channel start-up bench ramps VDDA from
+0 in 10 us, VDDD 1 us later, and releases `rst_n` at 40 us; 6 us after the release the
+baseline lies within 10 mV of `vbl`, no `disc` edge has come, and the first 1 pC event
+reads within 15%. Earlier releases were not run. The integrator's start-up control turns
+over in about half a microsecond, so a shorter low pulse on `rst_n` resets the sequencer
+and leaves the analog loops as they were.
