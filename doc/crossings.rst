@@ -11,7 +11,7 @@ The corners are defined in ``tb/crossings.toml``. This file is written by
 ss_cold_typical_passives
 ------------------------
 
-``signoff sim tb/crossings.toml startup buffer_ac buffer_loop integrator_loop holder_loop peak_loop discriminator gain --corner ss_cold_typical_passives --samples 0 -j 1 --out build/crossings/ss_cold_typical_passives`` (exit 0)
+``signoff sim tb/crossings.toml startup buffer_ac buffer_loop integrator_loop holder_loop peak_loop discriminator gain --corner ss_cold_typical_passives --samples 0 -j 1 --out build/crossings/ss_cold_typical_passives`` (exit 1)
 
 .. list-table::
    :header-rows: 1
@@ -24,22 +24,22 @@ ss_cold_typical_passives
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 0.98921
+     - 0.98924
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.32593
+     - 0.326
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
      - at least 100
-     - 187.35
+     - 190.31
      - MHz
      - met on the schematic
    * - Buffer feedback-loop phase margin (extracted)
      - at least 50
-     - 63.026
+     - 62.845
      - deg
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 4 uA (transistors)
@@ -64,17 +64,17 @@ ss_cold_typical_passives
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 73.414
+     - -1
      - deg
-     - met on the schematic
+     - missed on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 64.664
+     - -1
      - deg
-     - met on the schematic
+     - missed on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 65.393
+     - 61.743
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -89,12 +89,12 @@ ss_cold_typical_passives
      - met on the schematic
    * - Input buffer replica-servo loop phase margin (transistors)
      - at least 45
-     - 74.975
+     - 74.97
      - deg
      - met on the schematic
    * - Input buffer mirror drain-regulation loop phase margin (transistors)
      - at least 45
-     - 82.749
+     - 82.955
      - deg
      - met on the schematic
    * - Discriminator clamp loop phase margin (transistors)
@@ -132,6 +132,11 @@ ss_cold_typical_passives
      - 0
      - 
      - met on the schematic
+   * - Baseline-holder loop phase margin while rst_n holds the start-up state, both ranges (transistors)
+     - at least 45
+     - 65.468
+     - deg
+     - met on the schematic
    * - Peak-detector output buffer loop phase margin, output at 0.3, 1.4 and 2.5 V (transistors)
      - at least 45
      - 73.285
@@ -154,22 +159,22 @@ ff_hot_low_supply
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 1.1268
+     - 1.1255
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.36699
+     - 0.36651
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
      - at least 100
-     - 123.98
+     - 125.86
      - MHz
      - met on the schematic
    * - Buffer feedback-loop phase margin (extracted)
      - at least 50
-     - 61.87
+     - 61.67
      - deg
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 4 uA (transistors)
@@ -179,7 +184,7 @@ ff_hot_low_supply
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 40 uA (transistors)
      - at most 4
-     - 3.7303
+     - 3.7302
      - ns
      - met on the schematic
    * - Discriminator delay, threshold 4 uA, stretch goal (transistors)
@@ -189,22 +194,22 @@ ff_hot_low_supply
      - missed on the schematic (stretch)
    * - Discriminator delay, threshold 40 uA, stretch goal (transistors)
      - at most 2.5
-     - 3.7303
+     - 3.7302
      - ns
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 73.143
+     - 74.103
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 63.196
+     - 63.473
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 74.189
+     - 66.303
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -219,12 +224,12 @@ ff_hot_low_supply
      - met on the schematic
    * - Input buffer replica-servo loop phase margin (transistors)
      - at least 45
-     - 72.325
+     - 72.317
      - deg
      - met on the schematic
    * - Input buffer mirror drain-regulation loop phase margin (transistors)
      - at least 45
-     - 82.11
+     - 82.672
      - deg
      - met on the schematic
    * - Discriminator clamp loop phase margin (transistors)
@@ -262,6 +267,11 @@ ff_hot_low_supply
      - 0
      - 
      - met on the schematic
+   * - Baseline-holder loop phase margin while rst_n holds the start-up state, both ranges (transistors)
+     - at least 45
+     - 62.947
+     - deg
+     - met on the schematic
    * - Peak-detector output buffer loop phase margin, output at 0.3, 1.4 and 2.5 V (transistors)
      - at least 45
      - 70.815
@@ -284,22 +294,22 @@ sf
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 0.99298
+     - 0.99343
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.32618
+     - 0.32639
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
      - at least 100
-     - 197.07
+     - 202.8
      - MHz
      - met on the schematic
    * - Buffer feedback-loop phase margin (extracted)
      - at least 50
-     - 60.208
+     - 60.012
      - deg
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 4 uA (transistors)
@@ -324,17 +334,17 @@ sf
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 73.71
+     - 72.86
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 64.879
+     - 64.412
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 67.7
+     - 63.633
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -349,12 +359,12 @@ sf
      - met on the schematic
    * - Input buffer replica-servo loop phase margin (transistors)
      - at least 45
-     - 74.516
+     - 74.51
      - deg
      - met on the schematic
    * - Input buffer mirror drain-regulation loop phase margin (transistors)
      - at least 45
-     - 82.966
+     - 83.231
      - deg
      - met on the schematic
    * - Discriminator clamp loop phase margin (transistors)
@@ -392,6 +402,11 @@ sf
      - 0
      - 
      - met on the schematic
+   * - Baseline-holder loop phase margin while rst_n holds the start-up state, both ranges (transistors)
+     - at least 45
+     - 67.071
+     - deg
+     - met on the schematic
    * - Peak-detector output buffer loop phase margin, output at 0.3, 1.4 and 2.5 V (transistors)
      - at least 45
      - 73.036
@@ -414,22 +429,22 @@ fs
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 0.98701
+     - 0.98734
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.32472
+     - 0.32489
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
      - at least 100
-     - 182.1
+     - 188.57
      - MHz
      - met on the schematic
    * - Buffer feedback-loop phase margin (extracted)
      - at least 50
-     - 62.182
+     - 61.99
      - deg
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 4 uA (transistors)
@@ -454,17 +469,17 @@ fs
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 73.444
+     - 72.497
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 64.82
+     - 64.323
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 67.211
+     - 63.383
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -479,12 +494,12 @@ fs
      - met on the schematic
    * - Input buffer replica-servo loop phase margin (transistors)
      - at least 45
-     - 73.816
+     - 73.809
      - deg
      - met on the schematic
    * - Input buffer mirror drain-regulation loop phase margin (transistors)
      - at least 45
-     - 82.715
+     - 82.953
      - deg
      - met on the schematic
    * - Discriminator clamp loop phase margin (transistors)
@@ -522,6 +537,11 @@ fs
      - 0
      - 
      - met on the schematic
+   * - Baseline-holder loop phase margin while rst_n holds the start-up state, both ranges (transistors)
+     - at least 45
+     - 68.678
+     - deg
+     - met on the schematic
    * - Peak-detector output buffer loop phase margin, output at 0.3, 1.4 and 2.5 V (transistors)
      - at least 45
      - 73.552
@@ -544,22 +564,22 @@ ss_bcs_passives
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 1.1405
+     - 1.1384
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.37044
+     - 0.36966
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
      - at least 100
-     - 112.58
+     - 112.41
      - MHz
      - met on the schematic
    * - Buffer feedback-loop phase margin (extracted)
      - at least 50
-     - 63.702
+     - 63.519
      - deg
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 4 uA (transistors)
@@ -584,17 +604,17 @@ ss_bcs_passives
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 73.445
+     - 75.081
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 63.461
+     - 63.992
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 74.373
+     - 65.559
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -609,12 +629,12 @@ ss_bcs_passives
      - met on the schematic
    * - Input buffer replica-servo loop phase margin (transistors)
      - at least 45
-     - 73.428
+     - 73.421
      - deg
      - met on the schematic
    * - Input buffer mirror drain-regulation loop phase margin (transistors)
      - at least 45
-     - 82.028
+     - 82.69
      - deg
      - met on the schematic
    * - Discriminator clamp loop phase margin (transistors)
@@ -652,6 +672,11 @@ ss_bcs_passives
      - 0
      - 
      - met on the schematic
+   * - Baseline-holder loop phase margin while rst_n holds the start-up state, both ranges (transistors)
+     - at least 45
+     - 58.222
+     - deg
+     - met on the schematic
    * - Peak-detector output buffer loop phase margin, output at 0.3, 1.4 and 2.5 V (transistors)
      - at least 45
      - 71.447
@@ -674,22 +699,22 @@ ff_wcs_passives
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 0.8859
+     - 0.88737
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.29219
+     - 0.29276
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
      - at least 100
-     - 185.47
+     - 190.58
      - MHz
      - met on the schematic
    * - Buffer feedback-loop phase margin (extracted)
      - at least 50
-     - 59.413
+     - 59.224
      - deg
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 4 uA (transistors)
@@ -714,17 +739,17 @@ ff_wcs_passives
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 74.097
+     - 72.74
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 66.335
+     - 65.691
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 63.599
+     - 60.754
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -739,12 +764,12 @@ ff_wcs_passives
      - met on the schematic
    * - Input buffer replica-servo loop phase margin (transistors)
      - at least 45
-     - 75.138
+     - 75.133
      - deg
      - met on the schematic
    * - Input buffer mirror drain-regulation loop phase margin (transistors)
      - at least 45
-     - 83.528
+     - 83.693
      - deg
      - met on the schematic
    * - Discriminator clamp loop phase margin (transistors)
@@ -781,6 +806,11 @@ ff_wcs_passives
      - at most 0
      - 0
      - 
+     - met on the schematic
+   * - Baseline-holder loop phase margin while rst_n holds the start-up state, both ranges (transistors)
+     - at least 45
+     - 73.74
+     - deg
      - met on the schematic
    * - Peak-detector output buffer loop phase margin, output at 0.3, 1.4 and 2.5 V (transistors)
      - at least 45

@@ -345,7 +345,16 @@ Benches and measurements
   and a 1 MH inductor from the output to the summing node, open four decades below the
   crossover; all sixteen operating points settle at the baseline. The bench now fails the
   row when an operating point leaves the integrator's output more than 50 mV from its
-  baseline, which caught one such state at ss_cold that still gave a margin. The sweeps of ``buffer_ac`` hold the summing and comparison nodes
+  baseline, which caught one such state at ss_cold that still gave a margin. At the crossing corner
+  ss, 0 C, 3.0 V the open window's operating point still leaves the integrator railed and
+  the buffer's copy off, in both ranges, so the bench fails the rows there (listed in
+  ``signoff/pending``); the closed window gives 72.3 and 64.1 degrees.
+* With the real integrator and discriminator as loads, ``buffer_ac`` and ``buffer_loop``
+  on the extracted buffer (``tb/extracted.toml``, outside CI) fail their operating points
+  at tt, ss_hot and ss_cold, settling with the buffer's capacitor gap at 0.12 to 0.16 V
+  instead of about 0.95 V; at ff_cold they give 212.1 MHz and 56.8 degrees. With the
+  bench's held loads they had converged (121.7 MHz at ss_hot). The drawn buffer alone in
+  ``signoff/buffer.toml`` gives 122.9 MHz at ss_hot. The sweeps of ``buffer_ac`` hold the summing and comparison nodes
   through 10 and 1 ohm, switched in only for the sweeps, since the integrator and
   discriminator cannot take the 10:1 and 1:1 copies of a 400 uA input at DC. The drawn
   buffer's operating points in these benches failed before, and the channel's rows now

@@ -34,7 +34,7 @@ the current benches show.
      - Long-channel device on a replica bias at low overdrive, gate grounded to switch
        off, half-size dummy in antiphase.
      - ``channel`` case "empty trig window within 10 mV", both ranges
-     - held: empty windows within 2.9 mV at every corner
+     - held: empty windows within 4.2 mV at every corner
    * - R3
      - The holder kept integrating while events were ignored, leaving a 15 to 150 mV dip
        before the next event.
@@ -48,7 +48,7 @@ the current benches show.
      - serious
      - Gains centred at 0.99 and 0.330 V/pC; 10:1 ratio sigma under 2%.
      - ``gain`` bench at every corner and 12 samples
-     - held: 0.893 to 1.096 V/pC over corners, centred between them (R22), 0.979 to 0.998 over 12 samples at tt
+     - held: 0.893 to 1.098 V/pC over corners, centred between them (R22), 0.987 to 1.011 over 12 samples at tt
    * - R5
      - An asynchronous ``range`` change inside a window corrupted the held result, and the
        unused capacitor floated.
@@ -62,14 +62,14 @@ the current benches show.
      - serious
      - No bleed; diode idles near 200 uA; mirror pole at least 250 MHz at ss_hot.
      - ``buffer_ac`` at the 1:1 output, every corner
-     - held: 121.7 MHz at worst with the buffer extracted (ss_hot, ``vref`` 2.2 V), 122.9 MHz for the drawn buffer alone
+     - held: 124.6 MHz at worst on the schematic with real loads (ss_hot, ``vref`` 2.2 V), 122.9 MHz for the drawn buffer alone
    * - R7
      - Idle currents of the discriminator were differences of large copies with about
        3 uA of offset at 3 sigma, so dark pulses fired at the 4 uA setting.
      - serious
      - Idle-null loop, frozen while busy, trims the cancel source; 1.5 uA at 3 sigma.
      - ``discriminator`` bench (idle edges, one cell does not fire); 12 samples
-     - held: no idle edge and one cell quiet at every corner and in 12 samples; offset -0.90 to +0.45 uA at 3 sigma
+     - held: no idle edge and one cell quiet at every corner and in 12 samples; offset -0.70 to +0.50 uA at 3 sigma
    * - R8
      - Referring ``.noise`` to the input divided out the buffer's roll-off, so the
        estimate grew with the sweep's end.
@@ -121,7 +121,7 @@ the current benches show.
      - minor
      - Budget of 3 CPU minutes per whole-channel run.
      - CI log; README
-     - open: about 23 CPU s per simulated us; the gain deck was shortened to 2.95 us, and the whole CI took 102 CPU minutes and 14 minutes on eight cores
+     - open: about 23 CPU s per simulated us; the gain deck was shortened to 2.95 us, and the whole CI took 139 CPU minutes and 19 minutes on eight cores
    * - S1
      - ``clear`` reopened the channel while a 6 pC event that arrived in HOLD was still
        on the integrator, and an edge during the peak reset could open a window onto the
@@ -138,7 +138,7 @@ the current benches show.
      - Ratio sigma budgeted from the margin at the capacitor corners; mismatch samples
        at both capacitor corners.
      - ``gain`` bench with samples at ss_hot and ff_cold
-     - held: the project's 12-sample rows at ss_cold and ff_cold, 0.883 to 1.106 V/pC; ss_cold, not ss_hot, is the capacitor corner where the gain is lowest
+     - held: the project's 12-sample rows at ss_cold and ff_cold, 0.892 to 1.120 V/pC; ss_cold, not ss_hot, is the capacitor corner where the gain is lowest
    * - S3
      - Events below threshold open no window, so the holder integrated its clipped error
        while the soft reset drained them, and the baseline settled low.
@@ -208,7 +208,9 @@ the current benches show.
      - Each block loaded with its next stage through 0 V ammeters.
      - ``buffer_ac``, ``buffer_loop``, ``integrator_loop``, ``holder_loop``
      - held on the buffer's schematics: the bandwidth rose 3%, the ratio error moved
-       under 0.02 points and the loop margins fell by at most 2.8 degrees (holder, ss_cold)
+       under 0.02 points and the loop margins fell by at most 2.8 degrees (holder,
+       ss_cold); on the extracted buffer the loaded benches' operating points fail at
+       three corners, and the integrator loop's open window fails at one crossing corner
    * - R22
      - The high range reached 1.123 V/pC at ff_cold, 2.4% inside its limit, and mismatch was
        sampled at tt only.
@@ -216,5 +218,5 @@ the current benches show.
      - Feedback capacitors sized so the worst corners have equal margin; samples at the
        corners where the gain lies nearest its limits.
      - ``gain`` at every corner; the project's 12-sample rows at ss_cold and ff_cold
-     - held: margins within 0.2% of each other in both ranges; 10:1 sigma 0.43% against
+     - held: margins within 0.3% of each other in both ranges; 10:1 sigma 0.43% against
        a budget of 1.7%
