@@ -121,7 +121,7 @@ the current benches show.
      - minor
      - Budget of 3 CPU minutes per whole-channel run.
      - CI log; README
-     - open: about 23 CPU s per simulated us; the gain deck was shortened to 2.95 us, and the whole CI took 139 CPU minutes and 19 minutes on eight cores
+     - open: about 23 CPU s per simulated us; the gain deck was shortened to 2.95 us, and the whole CI took 139.2 and then 150.2 CPU minutes (19 and 22 minutes on eight cores), over its 150
    * - S1
      - ``clear`` reopened the channel while a 6 pC event that arrived in HOLD was still
        on the integrator, and an edge during the peak reset could open a window onto the

@@ -89,12 +89,17 @@ binding row is met but the integrator loop's at ss, 0 C and 3.0 V, where the ope
 operating point left the integrator railed and the bench failed the row. `signoff/pending`
 lists what is not met or not built yet, each with its reason: the buffer's headroom at
 `vref` 2.2 V, the channel's rows on the extracted buffer, that crossing, the model and its
-rows, the sequencer's flow, two planted faults, the datasheet and the eight-channel step.
+rows, the sequencer's flow, two planted faults, the datasheet, the eight-channel step and
+CI's CPU time.
 
-The CI run took 1165 s of wall time on eight cores and 139 minutes of CPU time (user and
-system of every process that `.ci/run` waited for), under the 150 minutes allowed. A
-whole-channel transient costs about 23 CPU seconds per simulated microsecond; the 40 runs
-of the gain deck (2.95 us) take about 45 CPU minutes of that.
+The last clean CI run (commit 610d7d7, the circuits and benches of this commit) took
+1299 s of wall time on eight cores and 150.2 minutes of CPU time (user and system of every
+process that `.ci/run` waited for), over the 150 minutes allowed; the run before it, on
+the same circuits and benches (commit 12b2c78), took 1165 s and 139.2 minutes. The cost
+stays in `signoff/pending`. A whole-channel transient costs about 23 CPU seconds per
+simulated microsecond; in the last run the gain deck's 40 runs (2.95 us each) took about
+76 minutes of single-thread time on the loaded machine, the linearity deck 21, the channel
+deck 18 and the start-up deck 13.
 
 ## Commands
 
