@@ -366,5 +366,10 @@ Benches and measurements
   without breakpoints halved an idle run but moved the gain by 6%, so the pulse clock is
   kept, and the gain deck was shortened from 4.5 to 2.95 us instead (1.0172 against
   1.0169 V/pC at tt).
+* The whole CI took 139.2 CPU minutes on commit 12b2c78 and 150.2 on commit 610d7d7, with
+  the same circuits and benches, against a limit of 150: the fast start's bench, the
+  over-range event and the real loads added about 35 minutes to the 102 before them, and
+  the same run varies by about 10 minutes. No deck has been shortened for it yet; the
+  gain deck's 40 whole-channel runs are about half of the time.
 * In ngspice's control language ``let x = a > b`` redirects output to a file named ``b``.
   Comparisons in ``let`` use ``gt``.

@@ -81,7 +81,7 @@ XMcancel_filter_p cancel_diode filter_gate_p cancel_gate cancel_diode sg13_hv_pm
 XCcancel vdda cancel_gate vdda vdda sg13_hv_pmos w=240u l=20u ng=12 $ 20 pF of thick oxide, the gate sits about 2 V below vdda
 
 * start-up bypass of the cancel gate filter, closed until ready
-* The control turns over in about a microsecond, so a short reset of the logic leaves the
+* The control turns over in about half a microsecond, so a short reset of the logic leaves the
 * integrator out of its start-up state.
 XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=40u
 XMstart_p start ready vdda vdda sg13_hv_pmos w=0.5u l=40u
