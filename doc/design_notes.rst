@@ -150,6 +150,21 @@ Integrator
   low range (``gain`` at ss_cold and ff_cold).
 * The coarse cancel's 20 pF MIM gate filter broke the kit's 5,625 um2 limit. It is a
   thick-oxide PMOS capacitor returned to VDDA.
+* At 4 uA, a 1.5 pC event in the high range gave a second ``disc`` edge 212 ns after the
+  first and set ``pileup``, at tt and ff_cold (seen in the gain deck with ``disc`` saved).
+  The 0.6 um hard-reset switch dumped the feedback charge in about 1 ns, faster than the
+  op-amp could follow, so the summing node jumped from 0.3 to 1.19 V; through the buffer's
+  copies the comparison node dipped 43 mV and the clamp's first stage crossed the second
+  inverter's threshold. The switch is now 0.3/9 um, about 100 kohm (10 and 30 ns against
+  the two feedback values), with its dummy scaled to 0.3/4.5 um: the summing node now
+  peaks at 0.43 V, the output is back at 0.30 V within the five hard-reset cycles in the
+  high range, and the comparison node moves the other way. The gain deck now fails on any
+  ``disc`` edge other than one per charge and on a ``pileup`` flag, and caught the old
+  switch at tt (three failures). The high range's gain fell 0.25% at tt, ss_cold and
+  ff_cold (0.9887 to 0.9862, 0.8918 to 0.8897, 1.0965 to 1.0938 V/pC in the gain deck at
+  reltol 1e-3), which leaves 4.7% above the lower limit at ss_cold and 5.1% below the upper
+  one at ff_cold. ``make crossings`` was not run again after this change; its table in
+  the crossings record comes from commit 12b2c78, with the 0.6 um switch.
 
 Baseline holder
 ---------------
@@ -371,5 +386,10 @@ Benches and measurements
   over-range event and the real loads added about 35 minutes to the 102 before them, and
   the same run varies by about 10 minutes. No deck has been shortened for it yet; the
   gain deck's 40 whole-channel runs are about half of the time.
+* The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
+  fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
+  lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high
+  range's gain by 0.3% at ff_cold (1.0977 to 1.0946 V/pC). Each charge now starts 2 ns
+  after a rising edge, and its ``disc`` edge falls between two rising edges.
 * In ngspice's control language ``let x = a > b`` redirects output to a file named ``b``.
   Comparisons in ``let`` use ``gt``.

@@ -29,8 +29,8 @@ XMrange_p range_plate range_b feedback vdda sg13_hv_pmos w=4u l=0.4u
 XMrange_tie range_plate range_b summing vss sg13_hv_nmos w=1u l=0.45u $ unused plate held at summing
 
 * hard reset
-XMhard feedback hard_reset summing vss sg13_hv_nmos w=0.6u l=0.45u $ a few kohm, about 1 ns against 0.3 pF
-XMhard_dummy summing hard_reset_b summing vss sg13_hv_nmos w=0.3u l=0.45u $ half size in antiphase takes back the channel charge
+XMhard feedback hard_reset summing vss sg13_hv_nmos w=0.3u l=9u $ about 100 kohm, 10 and 30 ns: slow enough that the op-amp holds the summing node
+XMhard_dummy summing hard_reset_b summing vss sg13_hv_nmos w=0.3u l=4.5u $ half size in antiphase takes back the channel charge
 XMhard_inv_n hard_reset_b hard_reset vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMhard_inv_p hard_reset_b hard_reset vdda vdda sg13_hv_pmos w=1u l=0.4u
 

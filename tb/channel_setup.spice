@@ -12,7 +12,7 @@ Rthreshold_output ith_source 0 10meg
 Cthreshold ith 0 1p
 
 * readout pins through 50 ohm
-Vclk clk_source 0 pulse(0 {vddd} 3n 0.2n 0.2n 4.8n 10n)
+Vclk clk_source 0 pulse(0 {vddd} 3n 0.5n 0.5n 4.5n 10n)
 Rclk clk_source clk 50
 * rst_n is high in the operating point, so the channel starts settled out of its start-up
 * state, and falls at 1 ns so that the co-simulated logic sees the edge that resets it.

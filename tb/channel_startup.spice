@@ -23,10 +23,10 @@ Rthreshold ith_source ith 1k
 Rthreshold_output ith_source 0 10meg
 Cthreshold ith 0 1p
 
-* clock from 1 us before the release, rst_n low until then
+* clock from 0.1 us before the release, rst_n low until then
 * The clock starts late only to save run time. The 1 ns high at the start of rst_n gives the
 * co-simulated logic the falling edge that resets it, as the asynchronous reset does in silicon.
-Vclk clk_source 0 pulse(0 {vddd} {release-1u} 0.2n 0.2n 4.8n 10n)
+Vclk clk_source 0 pulse(0 {vddd} {release-0.1u} 0.5n 0.5n 4.5n 10n)
 Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 {vddd} 1n {vddd} 1.2n 0 {release} 0 {release+0.2n} {vddd})
 Rrst rst_source rst_n 50
@@ -48,7 +48,8 @@ Cpileup pileup 0 20f
 
 Xdut in vref vbl ith range clk rst_n trig clear disc valid busy pileup vout vdda vddd 0 channel
 
-.tran 5n 46.35u
+* steps of up to 100 ns before the clock starts; 5 ns would take a third more points for the same figures
+.tran 5n 46.35u 0 100n
 .save v(vout) v(disc) v(vbl) v(vddd) v(xdut.integrator_out) v(xdut.ready_a)
 
 .control
