@@ -44,6 +44,9 @@ Ldc_path feedback dc_path 1e6
 Rdc_link dc_path summing 1e12
 Vhold_level hold_level 0 0
 Rhold hold_level holder_loop 1e12
+* With the window open, Newton's method needs more than ngspice's 100 iterations from the start;
+* at ss_cold the gmin and source stepping that follow them failed and the fallback railed the output.
+.options itl1=1000
 .nodeset v(out)=0.3 v(feedback)=0.3 v(summing)=0.3
 Xintegrator summing out feedback vbl window hard_reset range vdda bias_integrator vdda 0 integrator
 Xholder out summing vbl freeze holder_loop holder_loop vdda bias_holder vdda 0 baseline_holder
