@@ -11,7 +11,7 @@ The corners are defined in ``tb/crossings.toml``. This file is written by
 ss_cold_typical_passives
 ------------------------
 
-``signoff sim tb/crossings.toml startup buffer_ac buffer_loop integrator_loop holder_loop peak_loop discriminator gain --corner ss_cold_typical_passives --samples 0 -j 1 --out build/crossings/ss_cold_typical_passives`` (exit 1)
+``signoff sim tb/crossings.toml startup buffer_ac buffer_loop integrator_loop holder_loop peak_loop discriminator gain --corner ss_cold_typical_passives --samples 0 -j 1 --out build/crossings/ss_cold_typical_passives`` (exit 0)
 
 .. list-table::
    :header-rows: 1
@@ -24,22 +24,22 @@ ss_cold_typical_passives
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 0.98924
+     - 0.98576
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.326
+     - 0.32646
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
      - at least 100
-     - 190.31
+     - 190.33
      - MHz
      - met on the schematic
    * - Buffer feedback-loop phase margin (extracted)
      - at least 50
-     - 62.845
+     - 62.847
      - deg
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 4 uA (transistors)
@@ -64,14 +64,14 @@ ss_cold_typical_passives
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - -1
+     - 72.585
      - deg
-     - missed on the schematic
+     - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - -1
+     - 64.227
      - deg
-     - missed on the schematic
+     - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
      - 61.743
@@ -94,7 +94,7 @@ ss_cold_typical_passives
      - met on the schematic
    * - Input buffer mirror drain-regulation loop phase margin (transistors)
      - at least 45
-     - 82.955
+     - 82.961
      - deg
      - met on the schematic
    * - Discriminator clamp loop phase margin (transistors)
@@ -142,6 +142,11 @@ ss_cold_typical_passives
      - 73.285
      - deg
      - met on the schematic
+   * - At 4 uA, disc edges other than one within 20 ns of each charge, and pileup flags, over the gain deck's four events (transistors)
+     - at most 0
+     - 0
+     - 
+     - met on the schematic
 
 ff_hot_low_supply
 -----------------
@@ -159,22 +164,22 @@ ff_hot_low_supply
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 1.1255
+     - 1.1221
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.36651
+     - 0.36714
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
      - at least 100
-     - 125.86
+     - 125.91
      - MHz
      - met on the schematic
    * - Buffer feedback-loop phase margin (extracted)
      - at least 50
-     - 61.67
+     - 61.673
      - deg
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 4 uA (transistors)
@@ -199,12 +204,12 @@ ff_hot_low_supply
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 74.103
+     - 74.452
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 63.473
+     - 63.652
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
@@ -229,7 +234,7 @@ ff_hot_low_supply
      - met on the schematic
    * - Input buffer mirror drain-regulation loop phase margin (transistors)
      - at least 45
-     - 82.672
+     - 82.686
      - deg
      - met on the schematic
    * - Discriminator clamp loop phase margin (transistors)
@@ -277,6 +282,11 @@ ff_hot_low_supply
      - 70.815
      - deg
      - met on the schematic
+   * - At 4 uA, disc edges other than one within 20 ns of each charge, and pileup flags, over the gain deck's four events (transistors)
+     - at most 0
+     - 0
+     - 
+     - met on the schematic
 
 sf
 --
@@ -294,22 +304,22 @@ sf
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 0.99343
+     - 0.98974
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.32639
+     - 0.32681
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
      - at least 100
-     - 202.8
+     - 202.81
      - MHz
      - met on the schematic
    * - Buffer feedback-loop phase margin (extracted)
      - at least 50
-     - 60.012
+     - 60.015
      - deg
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 4 uA (transistors)
@@ -334,17 +344,17 @@ sf
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 72.86
+     - 73.178
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 64.412
+     - 64.561
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 63.633
+     - 63.632
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -364,7 +374,7 @@ sf
      - met on the schematic
    * - Input buffer mirror drain-regulation loop phase margin (transistors)
      - at least 45
-     - 83.231
+     - 83.238
      - deg
      - met on the schematic
    * - Discriminator clamp loop phase margin (transistors)
@@ -412,6 +422,11 @@ sf
      - 73.036
      - deg
      - met on the schematic
+   * - At 4 uA, disc edges other than one within 20 ns of each charge, and pileup flags, over the gain deck's four events (transistors)
+     - at most 0
+     - 0
+     - 
+     - met on the schematic
 
 fs
 --
@@ -429,22 +444,22 @@ fs
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 0.98734
+     - 0.98362
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.32489
+     - 0.32533
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
      - at least 100
-     - 188.57
+     - 188.59
      - MHz
      - met on the schematic
    * - Buffer feedback-loop phase margin (extracted)
      - at least 50
-     - 61.99
+     - 61.992
      - deg
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 4 uA (transistors)
@@ -469,12 +484,12 @@ fs
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 72.497
+     - 72.834
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 64.323
+     - 64.478
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
@@ -499,7 +514,7 @@ fs
      - met on the schematic
    * - Input buffer mirror drain-regulation loop phase margin (transistors)
      - at least 45
-     - 82.953
+     - 82.96
      - deg
      - met on the schematic
    * - Discriminator clamp loop phase margin (transistors)
@@ -547,6 +562,11 @@ fs
      - 73.552
      - deg
      - met on the schematic
+   * - At 4 uA, disc edges other than one within 20 ns of each charge, and pileup flags, over the gain deck's four events (transistors)
+     - at most 0
+     - 0
+     - 
+     - met on the schematic
 
 ss_bcs_passives
 ---------------
@@ -564,22 +584,22 @@ ss_bcs_passives
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 1.1384
+     - 1.1348
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.36966
+     - 0.37037
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
      - at least 100
-     - 112.41
+     - 112.45
      - MHz
      - met on the schematic
    * - Buffer feedback-loop phase margin (extracted)
      - at least 50
-     - 63.519
+     - 63.52
      - deg
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 4 uA (transistors)
@@ -604,17 +624,17 @@ ss_bcs_passives
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 75.081
+     - 75.412
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 63.992
+     - 64.162
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 65.559
+     - 65.558
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -634,7 +654,7 @@ ss_bcs_passives
      - met on the schematic
    * - Input buffer mirror drain-regulation loop phase margin (transistors)
      - at least 45
-     - 82.69
+     - 82.706
      - deg
      - met on the schematic
    * - Discriminator clamp loop phase margin (transistors)
@@ -682,6 +702,11 @@ ss_bcs_passives
      - 71.447
      - deg
      - met on the schematic
+   * - At 4 uA, disc edges other than one within 20 ns of each charge, and pileup flags, over the gain deck's four events (transistors)
+     - at most 0
+     - 0
+     - 
+     - met on the schematic
 
 ff_wcs_passives
 ---------------
@@ -699,22 +724,22 @@ ff_wcs_passives
      - Status
    * - Charge gain at the held peak, high range (transistors, buffer extracted)
      - at least 0.85, at most 1.15
-     - 0.88737
+     - 0.88341
      - V/pC
      - met on the schematic
    * - Charge gain at the held peak, low range (transistors, buffer extracted)
      - at least 0.2805, at most 0.3795
-     - 0.29276
+     - 0.29314
      - V/pC
      - met on the schematic
    * - Buffer current bandwidth with 30 pF at its input (extracted)
      - at least 100
-     - 190.58
+     - 190.59
      - MHz
      - met on the schematic
    * - Buffer feedback-loop phase margin (extracted)
      - at least 50
-     - 59.224
+     - 59.227
      - deg
      - met on the schematic
    * - Discriminator delay from pulse start, 4 pC, threshold 4 uA (transistors)
@@ -739,17 +764,17 @@ ff_wcs_passives
      - missed on the schematic (stretch)
    * - Integrator loop phase margin, 0.1 pF feedback (transistors)
      - at least 45
-     - 72.74
+     - 73.052
      - deg
      - met on the schematic
    * - Integrator loop phase margin, 0.3 pF feedback (transistors)
      - at least 45
-     - 65.691
+     - 65.815
      - deg
      - met on the schematic
    * - Baseline-holder loop phase margin (transistors)
      - at least 45
-     - 60.754
+     - 60.753
      - deg
      - met on the schematic
    * - Peak-detector tracking loop phase margin (transistors)
@@ -769,7 +794,7 @@ ff_wcs_passives
      - met on the schematic
    * - Input buffer mirror drain-regulation loop phase margin (transistors)
      - at least 45
-     - 83.693
+     - 83.698
      - deg
      - met on the schematic
    * - Discriminator clamp loop phase margin (transistors)
@@ -816,4 +841,9 @@ ff_wcs_passives
      - at least 45
      - 75.02
      - deg
+     - met on the schematic
+   * - At 4 uA, disc edges other than one within 20 ns of each charge, and pileup flags, over the gain deck's four events (transistors)
+     - at most 0
+     - 0
+     - 
      - met on the schematic

@@ -163,8 +163,7 @@ Integrator
   switch at tt (three failures). The high range's gain fell 0.25% at tt, ss_cold and
   ff_cold (0.9887 to 0.9862, 0.8918 to 0.8897, 1.0965 to 1.0938 V/pC in the gain deck at
   reltol 1e-3), which leaves 4.7% above the lower limit at ss_cold and 5.1% below the upper
-  one at ff_cold. ``make crossings`` was not run again after this change; its table in
-  the crossings record comes from commit 12b2c78, with the 0.6 um switch.
+  one at ff_cold.
 
 Baseline holder
 ---------------
@@ -361,9 +360,14 @@ Benches and measurements
   crossover; all sixteen operating points settle at the baseline. The bench now fails the
   row when an operating point leaves the integrator's output more than 50 mV from its
   baseline, which caught one such state at ss_cold that still gave a margin. At the crossing corner
-  ss, 0 C, 3.0 V the open window's operating point still leaves the integrator railed and
-  the buffer's copy off, in both ranges, so the bench fails the rows there (listed in
-  ``signoff/pending``); the closed window gives 72.3 and 64.1 degrees.
+  ss, 0 C, 3.0 V the open window's operating point still left the integrator railed and
+  the buffer's copy off, in both ranges, and after the hard-reset switch was lengthened
+  the low range did so at ss_cold in CI too: ngspice's Newton iterations stopped at their
+  limit of 100, gmin and source stepping then failed, and the transient fallback settled
+  railed. With a limit of 1,000 (``itl1``) the open window settles at the baseline at
+  every corner and at that crossing corner (72.6 and 64.2 degrees there, ``signoff sim
+  tb/crossings.toml integrator_loop --corner ss_cold_typical_passives``). A shunt of
+  1e14 ohm at every node also converged, but moved the held hold node from 1.22 to 2.95 V.
 * With the real integrator and discriminator as loads, ``buffer_ac`` and ``buffer_loop``
   on the extracted buffer (``tb/extracted.toml``, outside CI) fail their operating points
   at tt, ss_hot and ss_cold, settling with the buffer's capacitor gap at 0.12 to 0.16 V
