@@ -163,7 +163,9 @@ Integrator
   switch at tt (three failures). The high range's gain fell 0.25% at tt, ss_cold and
   ff_cold (0.9887 to 0.9862, 0.8918 to 0.8897, 1.0965 to 1.0938 V/pC in the gain deck at
   reltol 1e-3), which leaves 4.7% above the lower limit at ss_cold and 5.1% below the upper
-  one at ff_cold.
+  one at ff_cold. The high range's nonlinearity rose from 0.050 to 0.116% at tt and from
+  0.060 to 0.121% at ss_cold (the shortened linearity deck with each switch, and CI), still
+  well inside its 1%; its cause was not isolated.
 
 Baseline holder
 ---------------
@@ -388,8 +390,25 @@ Benches and measurements
 * The whole CI took 139.2 CPU minutes on commit 12b2c78 and 150.2 on commit 610d7d7, with
   the same circuits and benches, against a limit of 150: the fast start's bench, the
   over-range event and the real loads added about 35 minutes to the 102 before them, and
-  the same run varies by about 10 minutes. No deck has been shortened for it yet; the
-  gain deck's 40 whole-channel runs are about half of the time.
+  the same run varies by about 10 minutes. Three decks were shortened, each checked
+  against its own figures in runs by hand at one thread (accepted time points and
+  figures as ngspice printed them):
+
+  - ``gain``: steps of at most 5 ns, clock edges of 0.5 ns, no clear after the last read,
+    and a relative tolerance of 1e-3: 12,648 points at tt fell to 8,297, and against 1e-4
+    on the same deck the gains moved by at most 0.06% at tt, ss_cold and ff_cold. The
+    charges moved 5 ns later (see below).
+  - ``linearity``: charges 0.7 us apart from 0.2 us (0.8 us across the range change) and
+    8.29 instead of 10.2 us: 37,988 points at tt fell to 32,876, and the nonlinearity
+    moved by at most 0.017 points at tt and ff_cold, with the 0.6 um hard-reset switch.
+  - ``channel_startup``: the clock from 0.1 us instead of 1 us before the release, and
+    steps of up to 100 ns before it: 25,931 points at tt fell to 16,710 with the same
+    figures.
+
+  Charges 0.7 us apart in the gain deck's range change moved the low range's first held
+  peak by 5 mV, since the range is latched only 70 ns before it, so that gap stays at
+  1 us. The next clean CI run (commit 5a22e06) took 128.0 CPU minutes; by the times of
+  its run folders the gain deck's runs took 54 minutes against 76 before.
 * The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
   fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
   lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high

@@ -48,7 +48,7 @@ the current benches show.
      - serious
      - Gains centred at 0.99 and 0.330 V/pC; 10:1 ratio sigma under 2%.
      - ``gain`` bench at every corner and 12 samples
-     - held: 0.893 to 1.098 V/pC over corners, centred between them (R22), 0.987 to 1.011 over 12 samples at tt
+     - held: 0.890 to 1.094 V/pC over corners, centred between them (R22), 0.984 to 1.008 over 12 samples at tt
    * - R5
      - An asynchronous ``range`` change inside a window corrupted the held result, and the
        unused capacitor floated.
@@ -121,7 +121,7 @@ the current benches show.
      - minor
      - Budget of 3 CPU minutes per whole-channel run.
      - CI log; README
-     - open: about 23 CPU s per simulated us; the gain deck was shortened to 2.95 us, and the whole CI took 139.2 and then 150.2 CPU minutes (19 and 22 minutes on eight cores), over its 150
+     - held: the whole CI took 128.0 CPU minutes (18 minutes on eight cores) against 150, after the gain, linearity and start-up decks were shortened
    * - S1
      - ``clear`` reopened the channel while a 6 pC event that arrived in HOLD was still
        on the integrator, and an edge during the peak reset could open a window onto the
@@ -138,7 +138,7 @@ the current benches show.
      - Ratio sigma budgeted from the margin at the capacitor corners; mismatch samples
        at both capacitor corners.
      - ``gain`` bench with samples at ss_hot and ff_cold
-     - held: the project's 12-sample rows at ss_cold and ff_cold, 0.892 to 1.120 V/pC; ss_cold, not ss_hot, is the capacitor corner where the gain is lowest
+     - held: the project's 12-sample rows at ss_cold and ff_cold, 0.888 to 1.117 V/pC; ss_cold, not ss_hot, is the capacitor corner where the gain is lowest
    * - S3
      - Events below threshold open no window, so the holder integrated its clipped error
        while the soft reset drained them, and the baseline settled low.
@@ -210,7 +210,7 @@ the current benches show.
      - held on the buffer's schematics: the bandwidth rose 3%, the ratio error moved
        under 0.02 points and the loop margins fell by at most 2.8 degrees (holder,
        ss_cold); on the extracted buffer the loaded benches' operating points fail at
-       three corners, and the integrator loop's open window fails at one crossing corner
+       three corners
    * - R22
      - The high range reached 1.123 V/pC at ff_cold, 2.4% inside its limit, and mismatch was
        sampled at tt only.
@@ -218,5 +218,5 @@ the current benches show.
      - Feedback capacitors sized so the worst corners have equal margin; samples at the
        corners where the gain lies nearest its limits.
      - ``gain`` at every corner; the project's 12-sample rows at ss_cold and ff_cold
-     - held: margins within 0.3% of each other in both ranges; 10:1 sigma 0.43% against
+     - held: margins within 0.4% of each other in both ranges; 10:1 sigma 0.43% against
        a budget of 1.7%

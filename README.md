@@ -26,15 +26,17 @@ the window, the hold and the resets.
 The figures below come from three runs on 2026-12-22:
 
 - CI: the `signoff run signoff/frontend.toml` and `signoff run signoff/buffer.toml` that
-  `.ci/run` made in a fresh clone with an empty HOME (commit 12b2c78, whose circuits and
+  `.ci/run` made in a fresh clone with an empty HOME (commit 5a22e06, whose circuits and
   benches are those of this commit). The channel's rows run on the schematics of every
   block, without wire estimates for the two drawn buffer cells, because the extracted
   netlists stop the whole-channel operating point (listed in `signoff/pending`).
   `buffer.toml` judges the drawn buffer alone on its extracted netlists.
 - Extracted: `signoff sim tb/extracted.toml buffer_ac buffer_loop discriminator --corner C`
   for each corner, outside CI, on commit 12b2c78, with both buffer cells extracted
-  (capacitance only) and the block benches loaded with their real next stages.
-- Crossings: `make crossings`, outside CI, on commit 12b2c78, recorded in
+  (capacitance only) and the block benches loaded with their real next stages. It was not
+  run again after the integrator's hard-reset switch was lengthened; the switch is off in
+  these benches.
+- Crossings: `make crossings`, outside CI, on commit 5eca370, recorded in
   `doc/crossings.rst`.
 
 Each figure is the worst over tt, ss_hot, ss_cold and ff_cold unless the row names
@@ -44,20 +46,21 @@ where both were run.
 | Row | Limit | Schematic (CI) | Extracted | Status |
 |---|---|---|---|---|
 | Whole-channel function checks, tt and every corner | 0 | 0 | | met |
-| Charge gain, high range | 0.85 to 1.15 V/pC | 0.893 (ss_cold) to 1.098 (ff_cold) | | met |
+| Charge gain, high range | 0.85 to 1.15 V/pC | 0.890 (ss_cold) to 1.094 (ff_cold) | | met |
 | Charge gain, low range | 0.2805 to 0.3795 V/pC | 0.295 (ss_cold) to 0.361 (ff_cold) | | met |
-| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.987 to 1.011 | | met |
+| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.984 to 1.008 | | met |
 | Charge gain, low range, 12 samples at tt | 0.2805 to 0.3795 V/pC | 0.325 to 0.332 | | met |
-| Charge gain, 12 samples at ss_cold and ff_cold (own row) | both ranges' limits | 0.892 to 1.120, 0.295 to 0.368 | | met |
-| Integral nonlinearity, 0.1 to 2 pC | at most 1% | 0.064% (ss_hot) | | met |
-| Integral nonlinearity, 0.3 to 6 pC | at most 1% | 0.277% (ss_cold) | | met |
+| Charge gain, 12 samples at ss_cold and ff_cold (own row) | both ranges' limits | 0.888 to 1.117, 0.295 to 0.368 | | met |
+| `disc` edges other than one per event, and `pileup` flags, in the gain deck at 4 uA (own row) | 0 | 0 | | met |
+| Integral nonlinearity, 0.1 to 2 pC | at most 1% | 0.121% (ss_cold) | | met |
+| Integral nonlinearity, 0.3 to 6 pC | at most 1% | 0.281% (ss_hot) | | met |
 | Buffer current bandwidth, 30 pF, worst of `vref` 1.6, 1.8, 2.2 V | at least 100 MHz | 124.6 MHz (ss_hot) | 122.9 MHz alone in `buffer.toml` (ss_hot); with the real loads 212.1 MHz at ff_cold, and the operating point fails at the other corners | met on the schematic and alone |
 | Buffer loop phase margin, worst of the three `vref` | at least 50 deg | 58.7 deg (ff_cold) | 56.8 deg at ff_cold; the operating point fails at the other corners | met on the schematic |
 | Discriminator delay at the `disc` pin, 4 pC at 4 uA | at most 4 ns | 3.17 ns (ss_hot) | 3.24 ns (ss_hot) | met |
 | Discriminator delay at the `disc` pin, 4 pC at 40 uA | at most 4 ns | 3.81 ns (ss_hot) | 3.88 ns (ss_cold) | met |
 | Equivalent noise charge, high range, 200 ns, tt | at most 10 fC | 8.73 fC | | met (estimate from .noise) |
 | Power, idle, from a transient, tt | at most 12 mW | 5.73 mW | | met |
-| Integrator loop phase margin, 0.1 / 0.3 pF | at least 45 deg | 71.2 / 62.1 deg (ff_cold) | | met |
+| Integrator loop phase margin, 0.1 / 0.3 pF | at least 45 deg | 71.6 / 62.3 deg (ff_cold) | | met |
 | Baseline holder loop phase margin | at least 45 deg | 61.1 deg (ff_cold) | | met |
 | Baseline holder loop in the start-up state (own row) | at least 45 deg | 64.3 deg (ss_hot) | | met |
 | Whole-channel start-up (own row): baseline, no edge, first event | 0 failures | 0; baseline within 1.9 mV (ss_hot), first event -10.2% to +10.4% | | met |
@@ -72,7 +75,7 @@ where both were run.
 
 The `channel` bench's over-range case, a 6 pC event in the high range, drives the held
 peak to 2.96 to 3.55 V; the 1 pC event after it reads 0.90 to 1.11 pC at the corners'
-gains (0.998 pC at tt) and the baseline is back within 2.9 mV of 300 mV.
+gains (0.999 pC at tt) and the baseline is back within 3.1 mV of 300 mV.
 
 The drawn buffer has zero DRC errors in the kit's deck and matches its schematic (both
 cells), and its planted fault (a mirror dummy's gate on the mirror gate) fails LVS. The
@@ -84,22 +87,18 @@ and drain regulation, the discriminator's clamp and idle-null loops, the peak de
 output buffer, the holder in the start-up state), for the discriminator's idle behaviour
 and offset, for the gain under mismatch where it lies nearest its limits, for the
 channel's start-up, for the level shifters' safe state and for the noise estimate's
-independence of the sweep's end. All of them are met in CI. At the crossing corners every
-binding row is met but the integrator loop's at ss, 0 C and 3.0 V, where the open window's
-operating point left the integrator railed and the bench failed the row. `signoff/pending`
-lists what is not met or not built yet, each with its reason: the buffer's headroom at
-`vref` 2.2 V, the channel's rows on the extracted buffer, that crossing, the model and its
-rows, the sequencer's flow, two planted faults, the datasheet, the eight-channel step and
-CI's CPU time.
+independence of the sweep's end, and for `disc` edges and `pileup` flags that no event
+caused. All of them are met in CI. At the crossing corners every binding row is met.
+`signoff/pending` lists what is not met or not built yet, each with its reason: the
+buffer's headroom at `vref` 2.2 V, the channel's rows on the extracted buffer, the model
+and its rows, the sequencer's flow, two planted faults, the datasheet and the
+eight-channel step.
 
-The last clean CI run (commit 610d7d7, the circuits and benches of this commit) took
-1299 s of wall time on eight cores and 150.2 minutes of CPU time (user and system of every
-process that `.ci/run` waited for), over the 150 minutes allowed; the run before it, on
-the same circuits and benches (commit 12b2c78), took 1165 s and 139.2 minutes. The cost
-stays in `signoff/pending`. A whole-channel transient costs about 23 CPU seconds per
-simulated microsecond; in the last run the gain deck's 40 runs (2.95 us each) took about
-76 minutes of single-thread time on the loaded machine, the linearity deck 21, the channel
-deck 18 and the start-up deck 13.
+The last clean CI run (commit 5a22e06, the circuits and benches of this commit) took
+1077 s of wall time on eight cores and 128.0 minutes of CPU time (user and system of every
+process that `.ci/run` waited for), against the 150 minutes allowed. By the times of its
+run folders, the gain deck's 40 runs took 54 minutes of single-thread time on the loaded
+machine, the channel deck 19, the linearity deck 19 and the start-up deck 10.
 
 ## Commands
 
