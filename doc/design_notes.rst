@@ -394,8 +394,9 @@ Benches and measurements
   against its own figures in runs by hand at one thread (accepted time points and
   figures as ngspice printed them):
 
-  - ``gain``: steps of at most 5 ns, clock edges of 0.5 ns, no clear after the last read,
-    and a relative tolerance of 1e-3: 12,648 points at tt fell to 8,297, and against 1e-4
+  - ``gain``: steps of at most 5 ns, clock edges of 0.5 ns (in ``tb/channel_setup.spice``,
+    so in every whole-channel deck but the start-up's, which has its own clock and took the
+    same edges), no clear after the last read, and a relative tolerance of 1e-3: 12,648 points at tt fell to 8,297, and against 1e-4
     on the same deck the gains moved by at most 0.06% at tt, ss_cold and ff_cold. The
     charges moved 5 ns later (see below).
   - ``linearity``: charges 0.7 us apart from 0.2 us (0.8 us across the range change) and

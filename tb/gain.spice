@@ -8,7 +8,7 @@ channel charge gain bench
 * self-triggered at the lowest threshold, read 280 ns after each event and cleared at 300 ns
 * each charge starts 2 ns after a rising clock edge, so that its disc edge falls between
 * rising edges and both events of a range open windows of the same length
-* range is raised inside the second event's hold and latched when the channel next goes idle
+* range is raised inside the second event's window and latched when the channel next goes idle
 Ithreshold ith_source 0 4u
 Vtrig trig_source 0 0
 Vclear clear_source 0 pwl(0 0

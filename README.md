@@ -73,7 +73,7 @@ where both were run.
 | Stretch: delay at most 2.5 ns | 2.5 ns | 3.81 ns (ss_hot) | 3.88 ns (ss_cold) | missed (stretch) |
 | Stretch: noise charge at most 6 fC | 6 fC | 8.73 fC | | missed (stretch) |
 
-The `channel` bench's over-range case, a 6 pC event in the high range, drives the held
+In CI, the `channel` bench's over-range case, a 6 pC event in the high range, drives the held
 peak to 2.96 to 3.55 V; the 1 pC event after it reads 0.90 to 1.11 pC at the corners'
 gains (0.999 pC at tt) and the baseline is back within 3.1 mV of 300 mV.
 
