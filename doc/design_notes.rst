@@ -408,8 +408,9 @@ Benches and measurements
 
   Charges 0.7 us apart in the gain deck's range change moved the low range's first held
   peak by 5 mV, since the range is latched only 70 ns before it, so that gap stays at
-  1 us. The next clean CI run (commit 5a22e06) took 128.0 CPU minutes; by the times of
-  its run folders the gain deck's runs took 54 minutes against 76 before.
+  1 us. The next clean CI runs took 128.0 (commit 5a22e06) and 109.3 CPU minutes (commit
+  b37dacb, comments apart the same); by the times of their run folders the gain deck's
+  runs took 54 and 44 minutes against 76 before.
 * The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
   fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
   lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high

@@ -26,7 +26,7 @@ the window, the hold and the resets.
 The figures below come from three runs on 2026-12-22:
 
 - CI: the `signoff run signoff/frontend.toml` and `signoff run signoff/buffer.toml` that
-  `.ci/run` made in a fresh clone with an empty HOME (commit 5a22e06, whose circuits and
+  `.ci/run` made in a fresh clone with an empty HOME (commit b37dacb, whose circuits and
   benches are those of this commit). The channel's rows run on the schematics of every
   block, without wire estimates for the two drawn buffer cells, because the extracted
   netlists stop the whole-channel operating point (listed in `signoff/pending`).
@@ -94,11 +94,13 @@ buffer's headroom at `vref` 2.2 V, the channel's rows on the extracted buffer, t
 and its rows, the sequencer's flow, two planted faults, the datasheet and the
 eight-channel step.
 
-The last clean CI run (commit 5a22e06, the circuits and benches of this commit) took
-1077 s of wall time on eight cores and 128.0 minutes of CPU time (user and system of every
-process that `.ci/run` waited for), against the 150 minutes allowed. By the times of its
-run folders, the gain deck's 40 runs took 54 minutes of single-thread time on the loaded
-machine, the channel deck 19, the linearity deck 19 and the start-up deck 10.
+The last clean CI run (commit b37dacb, the circuits and benches of this commit) took
+922 s of wall time on eight cores and 109.3 minutes of CPU time (user and system of every
+process that `.ci/run` waited for), against the 150 minutes allowed. The run before it
+(commit 5a22e06, the same circuits and benches and the same figures) took 1077 s and
+128.0 minutes, so the same run varies by about 20 minutes. By the times of its run
+folders, the gain deck's 40 runs took 44 minutes of single-thread time on the loaded
+machine, the channel deck 18, the linearity deck 17 and the start-up deck 8.
 
 ## Commands
 
