@@ -21,12 +21,17 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 LAYOUTS = input_buffer buffer_bias
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%_extracted.spice)
 
 build/layout/%.gds: layout/%.tcl layout/devices.tcl layout/extblock.py
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	klayout -zz -r layout/extblock.py -rd source=build/layout/$*_magic.gds -rd gds=$@
+
+build/layout/%_extracted.spice: build/layout/%.gds spice/%.spice layout/extract.tcl frontend/extraction.py
+	rm -f build/layout/$*_hierarchy.spice
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/$*_extract.log
+	$(PYTHON) -m frontend.extraction $* build/layout/$*_hierarchy.spice spice/$*.spice $@
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/input_buffer.gds -rd png=doc/input_buffer_layout.png

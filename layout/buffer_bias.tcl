@@ -30,9 +30,18 @@ mos XMfilter_n_source p 0.5 40 1 {filter_gate_n pmos_bias vdda}
 end_group
 end_row
 
-# references, start-up, load bias, replica and servo
+# start-up bypass, references, load bias, replica and servo
+# The start-up devices stand alone at the left end, where no bias track
+# passes on its way to the trunks, so the switching nets ready and start
+# run beside none of the high-impedance nets.
 row 22
+mim XCstart 18 18 {start vss}
+group substrate vss
+mos XMstart_n n 0.5 40 1 {start ready vss}
+mos XMfilter_bypass n 2 0.45 1 {source_reference start source_gate}
+end_group
 group well vdda
+mos XMstart_p p 0.5 40 1 {start ready vdda}
 mos XCpmos_bias p 60 20 3 {vdda pmos_bias vdda}
 mos XCload_bias p 60 20 3 {vdda load_bias vdda}
 mos XMsource_reference p 12 4 1 {source_reference source_reference reference_top}
@@ -42,7 +51,6 @@ mos XMreplica_top_source p 3 1 1 {replica_top pmos_bias vdda}
 mos XMreplica_source p 3 1 1 {replica_source pmos_bias vdda}
 mos XMservo_diode p 8 4 1 {servo_mirror servo_mirror vdda}
 mos XMservo_load p 8 4 1 {servo_out servo_mirror vdda}
-mos XMstart_p p 0.5 40 1 {start ready vdda}
 end_group
 group well replica_source
 mos XMreplica_cg p 7.5 0.4 1 {replica_drain replica_gate replica_source}
@@ -58,15 +66,12 @@ mos XMservo_ref n 20 4 1 {servo_mirror vref servo_tail}
 mos XMservo_in n 20 4 1 {servo_out replica_source servo_tail}
 mos XMreplica_follower n 2 0.45 1 {vdda replica_top replica_gate}
 mos XMreplica_diode n 2.7 1.35 1 {replica_drain replica_drain vss}
-mos XMfilter_bypass n 2 0.45 1 {source_reference start source_gate}
-mos XMstart_n n 0.5 40 1 {start ready vss}
 mos XMfilter_sink n 0.5 40 1 {filter_gate ibias vss}
 res XRsource_reference 0.5 58 2 {vdda reference_top}
 res XRload_bias 0.5 31 2 {vdda load_bias_top}
 res XRreplica 1 84 3 {replica_top common}
 end_group
 mim XCservo 30 30 {servo_out vss}
-mim XCstart 18 18 {start vss}
 end_row
 
 finish {vref common ibias pmos_bias load_bias source_gate servo_out ready vdda vss}

@@ -505,6 +505,17 @@ proc finish {ports} {
         box values [fmt $label_x($net)] [fmt $label_y($net)] [fmt $label_x($net)] [fmt $label_y($net)]
         label $net c m5
     }
+
+    # Inner nets are named only for the project's own extraction, which
+    # labels them on a copy, so the GDS keeps its ports alone.
+    file mkdir build/layout
+    set names [open build/layout/${::top}_nets.tcl w]
+    foreach net [lsort [array names label_x]] {
+        if {[lsearch -exact $ports $net] >= 0} continue
+        puts $names "box values [fmt $label_x($net)] [fmt $label_y($net)] [fmt $label_x($net)] [fmt $label_y($net)]"
+        puts $names "label $net c m5"
+    }
+    close $names
 }
 
 # one of several equal parts of a device, for devices longer than a row
