@@ -55,33 +55,103 @@ Input buffer
   carries 35 fF, the mirror gate 160 fF and the margin is 57 to 61 degrees.
 * A dummy unit of the mirror array left with its gate on the mirror gate conducts as an
   extra diode unit. LVS catches it, and it is kept as a planted fault.
-* With the extracted netlists of both buffer cells, every whole-channel operating point
-  failed at ss_hot and under mismatch at tt, and at three of the crossing corners:
-  gmin stepping, source stepping and the transient operating point all failed and every
-  node read NaN. ``itl1=2000`` did not help, and the same decks converge on the
-  schematics. The channel's rows therefore run on the schematics, and the drawn buffer
-  is judged alone in its own configuration. The block benches ``buffer_ac``,
-  ``buffer_loop`` and ``discriminator`` converge on the extracted netlists.
+* With the sign-off's extraction of both buffer cells, which writes one MOS for each drawn
+  finger (214 in the core), every whole-channel operating point failed at ss_hot and
+  under mismatch at tt, and at three of the crossing corners: gmin stepping, source
+  stepping and the transient operating point all failed and every node read NaN. The
+  cause was narrowed with the ``channel`` deck at ss_hot. With ``input_buffer`` extracted
+  and ``buffer_bias`` from its schematic the operating point failed, and the other way
+  round it converged. With the fingers of each device joined back into one instance the
+  operating point converged, while every other change kept it failing: the parasitic
+  capacitors and the floating resistor-body nodes removed, the resistor segments
+  joined, junction areas and ``pre_layout`` dropped, every finger in one orientation,
+  ``gmin``, ``pivrel``, ``abstol``, ``rshunt=1e12``, KLU, ``optran``, and more gmin and
+  source steps. Splitting the fingers of any quarter of the devices converged, and half
+  of them failed.
 
-  The cause was narrowed with the ``channel`` deck at ss_hot, run by hand from the
-  extracted configuration's run folder. With ``input_buffer`` extracted and
-  ``buffer_bias`` from its schematic the operating point fails, and the other way round
-  it converges. The extracted core holds 214 MOS devices, one per drawn finger. With
-  the fingers of each device joined back into one instance (40 devices, the same circuit
-  at DC) the operating point converges, while every other change kept it failing: the
-  parasitic capacitors and the floating resistor-body nodes removed, the resistor
-  segments joined, junction areas and ``pre_layout`` dropped, every finger in one
-  orientation, ``gmin``, ``pivrel``, ``abstol``, ``rshunt=1e12``, KLU, ``optran``, and
-  more gmin and source steps. Splitting the fingers of any quarter of the devices alone
-  converges, and half of them fails. The values are NaN after the first iteration, and
-  the operating points that do converge agree with the schematic's within 20 mV at every
-  node. Node sets taken from a converged run at the same corner let it converge, while
-  those from tt did not at ss_hot, so no fixed set can be committed. Of the whole-channel
-  ``channel`` runs on the extracted buffer, tt and ff_cold meet their row and ss_hot and
-  ss_cold fail their operating point. The extraction does not merge parallel fingers and
-  cannot be told to, so the channel's rows on the extracted buffer stay open as a
-  limitation of the sign-off flow's netlists in ngspice.
+  The project therefore extracts the drawn cells itself. ``make layout`` extracts each
+  cell hierarchically with Magic, with every inner net named from the wiring plan, and
+  ``frontend/extraction.py`` flattens the result, joins the fingers of each drawn device
+  into one instance of ``ng`` fingers with the summed ``as``, ``ad``, ``ps`` and ``pd``
+  (each finger's areas on the side of the net they touch) and ``pre_layout=0``, and keeps
+  every wiring capacitor. Magic leaves the capacitance of each resistor body on a net
+  that touches no device, which has no dc path and made the operating point singular,
+  so that capacitance is split between the resistor's two ends. The units of the mirror
+  array stay separate devices, as in the schematic. Both configurations take this
+  netlist through the cells' ``extracted`` key, and the sign-off matches it against the
+  schematics: 1,557 fF of wiring in the core and 2,016 fF in the bias cell.
 
+  Joined fingers keep the mismatch right, because the kit's mismatch model draws each
+  instance's threshold and mobility deviations with a sigma of one over the square root
+  of its whole gate area (``w`` is the total width), so one instance of n fingers draws
+  what the drawn device gives. Fingers written as separate devices would each draw
+  their own deviation with the sigma of one finger, which averages to the same spread
+  for the device but makes the instance count depend on the drawing.
+
+  On this netlist every row of the channel converges and is met at its corners in
+  ``signoff run signoff/frontend.toml`` (run on commit 6809c16, outside CI). The drawn
+  buffer against the schematic (the last clean CI run on the schematics, commit b37dacb):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row
+       - Schematic
+       - Drawn cells
+     * - Charge gain, high range, corners
+       - 0.890 to 1.094 V/pC
+       - 0.889 to 1.094 V/pC
+     * - Charge gain, low range, corners
+       - 0.295 to 0.361 V/pC
+       - 0.296 to 0.361 V/pC
+     * - Charge gain, high / low range, 12 samples at tt
+       - 0.984 to 1.008 / 0.325 to 0.332 V/pC
+       - 0.969 to 1.004 / 0.321 to 0.331 V/pC
+     * - Charge gain, 12 samples at ss_cold and ff_cold
+       - 0.888 to 1.117 / 0.295 to 0.368 V/pC
+       - 0.875 to 1.114 / 0.291 to 0.367 V/pC
+     * - Nonlinearity, high / low range
+       - 0.121 / 0.281%
+       - 0.114 / 0.279%
+     * - Buffer bandwidth, worst
+       - 124.6 MHz (ss_hot)
+       - 126.7 MHz (ss_hot)
+     * - Buffer loop margin, worst
+       - 58.7 degrees (ff_cold)
+       - 56.2 degrees (ff_cold)
+     * - Delay at the ``disc`` pin, 4 / 40 uA
+       - 3.17 / 3.81 ns
+       - 3.25 / 3.89 ns
+     * - Noise charge, tt
+       - 8.73 fC
+       - 8.73 fC
+     * - Idle power, tt
+       - 5.73 mW
+       - 5.74 mW
+     * - Discriminator offset, 3 sigma of 12 samples
+       - -0.70 to +0.50 uA
+       - -0.83 to +0.53 uA
+
+  The samples draw other deviations on the drawn cells, since the extraction names and
+  orders the devices differently, so the spread under mismatch is compared as a range.
+
+* With the bias cell drawn, ``disc`` fired 4.5 to 6.4 ns after every ``rst_n`` release of
+  the ``channel`` and ``gain`` decks (tt and ss_hot), and the first event was taken as
+  pile-up. The start-up control ``start`` ran on the channel track beside ``servo_out``
+  across the whole cell (29.4 fF), so its 0.38 V step at the release moved the servo's
+  1.35 pF by 7 mV and the mirror gate by 9 mV, and the comparison node fell 70 mV.
+  ``ready`` lay beside ``start`` (12.1 fF) and ``replica_drain`` (5.4 fF). The start-up
+  devices and their capacitor now stand alone at the left end of their row, where no
+  bias track passes on its way to the trunks, so the two switching nets run only beside
+  the supplies and the two nets that the bypass joins. In the own extraction ``start``
+  couples 0.64 fF to ``source_gate`` and 0.61 fF to ``source_reference``, ``ready``
+  3.5 fF to ``source_reference`` (which the bypass holds on the 30 pF gate at the
+  release), ``ready`` and ``start`` 0.44 fF to each other, and no other pair of a
+  switching net and a bias net reaches 0.01 fF. In the ``channel`` deck at ss_hot, run
+  by hand with the inner nets saved, the servo output moved 0.17 mV, the mirror gate
+  0.38 mV and the comparison node 1.1 mV within 100 ns of the release, and ``disc``
+  stayed at 0 V. The ``channel``, ``gain`` and ``channel_startup`` rows are met on the
+  drawn cells at every corner.
 * Two wells placed back to back merge, which shorted ``source_reference`` to VDDA in the
   bias cell, and a single-segment 0.5 um rppd brings both ends out on one column, which
   shorted ``XRload_bias``. The substrate row now separates the wells and such resistors

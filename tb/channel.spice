@@ -32,7 +32,10 @@ Xat_20ua in sipm_pulse charge=1p start=8u
 Xover_range in sipm_pulse charge=6p start=8.9u
 Xafter_over_range in sipm_pulse charge=1p start=9.9u
 
-.tran 1n 10.35u
+* a relative tolerance of 1e-3 and steps of at most 5 ns take a quarter less time and moved
+* the held peaks by at most 1.4 mV at tt
+.options reltol=1e-3
+.tran 1n 10.35u 0 5n
 .save v(vout) v(disc) v(valid) v(pileup) v(vbl) v(vddd) v(xdut.integrator_out)
 
 .control

@@ -48,7 +48,10 @@ Xlow_4 in sipm_pulse charge=3.9p start=6.6u
 Xlow_5 in sipm_pulse charge=5.1p start=7.3u
 Xlow_6 in sipm_pulse charge=6.0p start=8u
 
-.tran 1n 8.29u
+* a relative tolerance of 1e-3 and steps of at most 5 ns take 30% less time and moved the
+* nonlinearity by at most 0.013 points at tt
+.options reltol=1e-3
+.tran 1n 8.29u 0 5n
 .save v(vout) v(xdut.summing) v(vbl)
 
 .control
