@@ -441,15 +441,19 @@ Benches and measurements
   tb/crossings.toml integrator_loop --corner ss_cold_typical_passives``). A shunt of
   1e14 ohm at every node also converged, but moved the held hold node from 1.22 to 2.95 V.
 * With the real integrator and discriminator as loads, ``buffer_ac`` and ``buffer_loop``
-  on the extracted buffer (``tb/extracted.toml``, outside CI) fail their operating points
-  at tt, ss_hot and ss_cold, settling with the buffer's capacitor gap at 0.12 to 0.16 V
-  instead of about 0.95 V; at ff_cold they give 212.1 MHz and 56.8 degrees. With the
-  bench's held loads they had converged (121.7 MHz at ss_hot). The drawn buffer alone in
-  ``signoff/buffer.toml`` gives 122.9 MHz at ss_hot. The sweeps of ``buffer_ac`` hold the summing and comparison nodes
-  through 10 and 1 ohm, switched in only for the sweeps, since the integrator and
-  discriminator cannot take the 10:1 and 1:1 copies of a 400 uA input at DC. The drawn
-  buffer's operating points in these benches failed before, and the channel's rows now
-  run on the schematics (see the extracted netlist above).
+  on the sign-off's finger-by-finger extraction failed their operating points at tt,
+  ss_hot and ss_cold, settling with the buffer's capacitor gap at 0.12 to 0.16 V instead
+  of about 0.95 V. On the project's own extraction they converge at every corner (126.7 MHz
+  and 56.2 degrees at worst). The sweeps of ``buffer_ac`` hold the summing and comparison
+  nodes through 10 and 1 ohm, switched in only for the sweeps, since the integrator and
+  discriminator cannot take the 10:1 and 1:1 copies of a 400 uA input at DC.
+* ``tb/buffer_alone.spice``, the bench of the drawn buffer's own configuration, still holds
+  the outputs with sources and takes an ideal 10 uA bias. A configuration of kind analog
+  judges a drawn block alone and fails a row whose bench holds a cell with no layout: with
+  the real bias generator, integrator, holder and discriminator as loads the row failed
+  with "has no layout yet; met on the schematic". The same drawn core with its real
+  loads is judged by ``buffer_ac`` in the channel's configuration, where it gives
+  126.7 MHz at ss_hot against 122.8 MHz alone, so the held outputs are the harder case.
 * The buffer benches ran at ``vref`` 1.8 V only. They now take each figure as the worst of
   1.6, 1.8 and 2.2 V.
 * A whole-channel run costs about 23 CPU s per simulated us with the sequencer and its
@@ -481,6 +485,30 @@ Benches and measurements
   1 us. The next clean CI runs took 128.0 (commit 5a22e06) and 109.3 CPU minutes (commit
   b37dacb, comments apart the same); by the times of their run folders the gain deck's
   runs took 54 and 44 minutes against 76 before.
+* With the buffer's drawn cells, ``signoff run signoff/frontend.toml`` alone took 223 CPU
+  minutes (commit 6809c16, outside CI), against 109.3 for the whole of the last clean CI
+  run on the schematics (commit b37dacb). By runs by hand of the gain deck at tt
+  the drawn cells cost only 11% more than the schematics (85 against 76 s with two runs
+  at once), and the same gain run took 85 to 120 s on this machine at different times of
+  the day, with one to eight runs at once, so most of the rise is the machine's speed.
+  Two more decks were shortened, each checked against its own figures at tt by hand:
+
+  - ``channel`` and ``linearity``: a relative tolerance of 1e-3 and steps of at most
+    5 ns took 484 to 360 s and 467 to 328 s. The held peaks moved by at most 1.4 mV and
+    the nonlinearity from 0.110 to 0.118% and from 0.279 to 0.291%.
+  - ``channel_startup``: a relative tolerance of 1e-3 took 178 to 138 s at tt, and the
+    first event moved from -0.70 to -0.75%, but in CI the run at ff_cold stopped with
+    "timestep too small" at 14.5 us, during the supply ramps, so the deck keeps the
+    project's 1e-4.
+
+  ngspice lowers its truncation tolerance ``trtol`` from 7 to 1 for any circuit with
+  XSPICE devices. Keeping 7 (``set xtrtol=7``) took 30% off the channel and linearity
+  decks too, but the co-simulated sequencer then reported time reversals in the gain
+  deck and in the channel deck at a relative tolerance of 1e-3, which the sign-off counts
+  as failed runs, so it is not used. A smooth clock without breakpoints took 44% off the
+  gain deck but moved its gain 0.3%, because the bridge saw each clock edge only at the
+  next time point, and the same clock with 20 fF on the pin to resolve its edges took
+  twice as long as the pulse.
 * The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
   fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
   lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high

@@ -5,9 +5,14 @@ The plan of the channel was reviewed before design by reviewers who had only the
 specification and the plan. They worked concrete cases by hand from the kit's model
 files and ran no simulation. A second reading of the revised plan added cases S1 to S5.
 The first transistor cut was then reviewed the same way, from its benches and two
-modified runs at ss_hot and the kit's DRC deck, which added cases R16 to R22. Each case is
-kept below with its fix and the test or run that covers it. The status column says what
-the current benches show.
+modified runs at ss_hot and the kit's DRC deck, which added cases R16 to R22. The corners,
+mismatch and the drawn buffer were reviewed from the sign-off's extraction, a
+finger-joined extraction and whole-channel waveforms, which added cases R23 to R28. R25
+to R28 (a reset inside an event, an early release after power-up, a second event while
+``disc`` is high, and the threshold that the pin sets) are not fixed yet and stand in the
+pending list. Each case is kept below with its fix and the test or run that covers it. The status column
+says what the current benches show, on the buffer's drawn cells wherever a bench holds
+them.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +31,7 @@ the current benches show.
      - Node clamped near the first inverter's switching point, cascoded 1:1 output,
        delay budgeted with the mirror pole.
      - ``discriminator`` bench (delay, node swing); ``channel`` case "1 pC at 20 uA"
-     - held: delay at the ``disc`` pin 2.54 to 3.81 ns on the schematic and 3.88 ns at worst with the buffer extracted, and 1 pC at 20 uA seen, at every corner
+     - held: delay at the ``disc`` pin 2.61 to 3.89 ns on the drawn buffer, and 1 pC at 20 uA seen, at every corner
    * - R2
      - A 1 Mohm soft-reset switch driven from VDDA dumps 50 to 400 fC of channel charge
        onto 0.1 pF when the window opens.
@@ -62,7 +67,7 @@ the current benches show.
      - serious
      - No bleed; diode idles near 200 uA; mirror pole at least 250 MHz at ss_hot.
      - ``buffer_ac`` at the 1:1 output, every corner
-     - held: 124.6 MHz at worst on the schematic with real loads (ss_hot, ``vref`` 2.2 V), 122.9 MHz for the drawn buffer alone
+     - held: 126.7 MHz at worst on the drawn buffer with real loads (ss_hot, ``vref`` 2.2 V), 122.8 MHz for the drawn buffer alone
    * - R7
      - Idle currents of the discriminator were differences of large copies with about
        3 uA of offset at 3 sigma, so dark pulses fired at the 4 uA setting.
@@ -193,9 +198,9 @@ the current benches show.
      - Filters bypassed, the holder's output mirrored twenty-fold and the integrator's
        soft reset lowered while ``rst_n`` is low, then released.
      - ``channel_startup`` at every corner; ``holder_loop`` in the start-up state
-     - held on the schematic at every corner: baseline within 1.9 mV 6 us after the
+     - held on the drawn buffer at every corner: baseline within 1.6 mV 6 us after the
        release, no edge after it, first event within 10.4%, and 64.3 degrees at worst in
-       the holder's start-up loop; not run with the drawn buffer
+       the holder's start-up loop; a release right after VDDD is up is R26
    * - R20
      - The peak detector's output buffer is a feedback amplifier with no stability figure.
      - serious
@@ -207,10 +212,11 @@ the current benches show.
      - minor
      - Each block loaded with its next stage through 0 V ammeters.
      - ``buffer_ac``, ``buffer_loop``, ``integrator_loop``, ``holder_loop``
-     - held on the buffer's schematics: the bandwidth rose 3%, the ratio error moved
-       under 0.02 points and the loop margins fell by at most 2.8 degrees (holder,
-       ss_cold); on the extracted buffer the loaded benches' operating points fail at
-       three corners
+     - held in the channel's configuration, on the drawn buffer at every corner: on the
+       schematics the bandwidth rose 3%, the ratio error moved under 0.02 points and the
+       loop margins fell by at most 2.8 degrees (holder, ss_cold). The drawn buffer's own
+       configuration, which may hold no undrawn cell, keeps held outputs and an ideal
+       bias in ``tb/buffer_alone.spice``
    * - R22
      - The high range reached 1.123 V/pC at ff_cold, 2.4% inside its limit, and mismatch was
        sampled at tt only.
@@ -220,3 +226,26 @@ the current benches show.
      - ``gain`` at every corner; the project's 12-sample rows at ss_cold and ff_cold
      - held: margins within 0.4% of each other in both ranges; 10:1 sigma 0.43% against
        a budget of 1.7%
+   * - R23
+     - The channel's rows ran on the schematics of both buffer cells. On the sign-off's
+       extraction, one MOS for each drawn finger, the whole-channel operating point failed
+       at tt, ss_hot and ss_cold, and the loaded buffer benches at three corners.
+     - serious
+     - The project's own extraction from Magic, the fingers of each drawn device joined
+       into one instance with summed junction areas and every wiring capacitor kept,
+       given to both configurations as the cells' ``extracted`` netlist.
+     - every row that holds the buffer, at its corners; ``tests/test_extraction.py``
+     - held: every row converges and is met on the drawn cells at every corner (gain
+       0.889 to 1.094 and 0.296 to 0.361 V/pC, 126.7 MHz, 56.2 degrees, 3.89 ns)
+   * - R24
+     - With the bias cell drawn, ``disc`` fired 4.5 to 6.4 ns after each ``rst_n`` release,
+       because ``start`` ran beside ``servo_out`` (29.4 fF) and ``ready`` beside ``start``
+       and ``replica_drain``, and the first event was lost as pile-up.
+     - serious
+     - The start-up devices stand alone at the end of their row, where no bias track
+       passes; the extracted coupling of every switching net to a bias net is checked.
+     - ``channel``, ``gain`` and ``channel_startup`` on the drawn cells at every corner;
+       the release probed at ss_hot
+     - held: no edge after the release at any corner; at ss_hot the servo output moved
+       0.17 mV and the comparison node 1.1 mV; largest coupling left 3.5 fF, ``ready`` to
+       ``source_reference``, which the bypass holds on 30 pF at the release

@@ -49,8 +49,6 @@ Cpileup pileup 0 20f
 Xdut in vref vbl ith range clk rst_n trig clear disc valid busy pileup vout vdda vddd 0 channel
 
 * steps of up to 100 ns before the clock starts; 5 ns would take two fifths more points for the same figures
-* a relative tolerance of 1e-3 takes a fifth less time and moved the first event by 0.06 points at tt
-.options reltol=1e-3
 .tran 5n 46.35u 0 100n
 .save v(vout) v(disc) v(vbl) v(vddd) v(xdut.integrator_out) v(xdut.ready_a)
 

@@ -122,7 +122,11 @@ a short event train:
     make demo
 
 `make layout` builds `build/layout/input_buffer.gds` and `build/layout/buffer_bias.gds`
-from the Magic scripts in `layout/`, and `make layout-plot` redraws their pictures in
+from the Magic scripts in `layout/`, and the netlists that the sign-off simulates for
+them, `build/layout/CELL_extracted.spice`: Magic's hierarchical extraction
+(`layout/extract.tcl`, capacitance only) flattened by `frontend/extraction.py`, which
+joins the fingers of each drawn device into one instance of `ng` fingers with summed
+junction areas and perimeters and keeps every wiring capacitor. `make layout-plot` redraws their pictures in
 `doc/`. `make crossings` runs each block's shortest bench at the corners that the
 sign-off set does not cross and writes `doc/crossings.rst`; it is not part of CI.
 `.ci/run` makes a Python environment with the packages in `requirements.txt` and calls
@@ -179,7 +183,7 @@ No MIM device is larger than 1,332 um2.
 | clk, rst_n | input | VDDD | 100 MHz sequencer clock; reset, active low |
 | trig | input | VDDD | opens a window as a discriminator edge does; it must arrive before the charge or within 5 ns of its start |
 | clear | input | VDDD | readout done, releases the hold |
-| disc | output | VDDD | timing edge |
+| disc | output | VDDD | timing edge; the delay rows are taken with 20 fF on the pin |
 | valid, busy, pileup | output | VDDD | peak held; channel busy; a second discriminator edge while busy |
 | vout | output | 0.3 to 2.55 V | held peak, into a 2 pF ADC sampling load |
 | vdda, vddd, vss | supply | | 3.3 V, 1.2 V, ground |
