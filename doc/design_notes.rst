@@ -509,6 +509,13 @@ Benches and measurements
   gain deck but moved its gain 0.3%, because the bridge saw each clock edge only at the
   next time point, and the same clock with 20 fF on the pin to resolve its edges took
   twice as long as the pulse.
+
+  The next clean CI run (commit 9a7d543) took 216.6 CPU minutes and 1865 s on eight
+  cores, still over the limit of 150. By the times of its run folders the gain deck took
+  93 minutes, the channel deck 29 (33 before) and the linearity deck 26 (34 before). Each
+  whole-channel run spends most of its points on the clock's pulse source, whose four
+  breakpoints a period each restart the step at a tenth of an edge, so that is where the
+  next cut must come from.
 * The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
   fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
   lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high

@@ -126,7 +126,7 @@ them.
      - minor
      - Budget of 3 CPU minutes per whole-channel run.
      - CI log; README
-     - held: the whole CI took 128.0 and then 109.3 CPU minutes (18 and 15 minutes on eight cores) against 150, after the gain, linearity and start-up decks were shortened
+     - open: on the schematics the whole CI took 128.0 and then 109.3 CPU minutes against 150, after the gain, linearity and start-up decks were shortened; with every buffer bench on the drawn cells it took 216.6 CPU minutes (31 minutes on eight cores)
    * - S1
      - ``clear`` reopened the channel while a 6 pC event that arrived in HOLD was still
        on the integrator, and an edge during the peak reset could open a window onto the

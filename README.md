@@ -23,64 +23,59 @@ the window, the hold and the resets.
 
 ## Results
 
-The figures below come from three runs on 2026-12-22:
-
-- CI: the `signoff run signoff/frontend.toml` and `signoff run signoff/buffer.toml` that
-  `.ci/run` made in a fresh clone with an empty HOME (commit b37dacb, whose circuits and
-  benches are those of this commit). The channel's rows run on the schematics of every
-  block, without wire estimates for the two drawn buffer cells, because the extracted
-  netlists stop the whole-channel operating point (listed in `signoff/pending`).
-  `buffer.toml` judges the drawn buffer alone on its extracted netlists.
-- Extracted: `signoff sim tb/extracted.toml buffer_ac buffer_loop discriminator --corner C`
-  for each corner, outside CI, on commit 12b2c78, with both buffer cells extracted
-  (capacitance only) and the block benches loaded with their real next stages. It was not
-  run again after the integrator's hard-reset switch was lengthened; the switch is off in
-  these benches.
-- Crossings: `make crossings`, outside CI, on commit 5eca370, recorded in
-  `doc/crossings.rst`.
+The figures below come from the `signoff run signoff/frontend.toml` and `signoff run
+signoff/buffer.toml` that `.ci/run` made in a fresh clone with an empty HOME (commit
+9a7d543, whose circuits and benches are those of this commit). Every bench that holds the
+input buffer runs on the drawn cells `input_buffer` and `buffer_bias`, as extracted by
+`make layout`; the other blocks run on their schematics. The Netlist column says which.
+The same rows on the schematics of every block (the last CI run before the buffer's
+cells were extracted, commit b37dacb) are compared in the design notes. The crossing
+corners were run with `make crossings`, outside CI, on the schematics (commit 5eca370),
+and are recorded in `doc/crossings.rst`.
 
 Each figure is the worst over tt, ss_hot, ss_cold and ff_cold unless the row names
-fewer. Figures from the schematic and from the extracted layout are given side by side
-where both were run.
+fewer. The delay rows are taken at the `disc` pin with 20 fF on it.
 
-| Row | Limit | Schematic (CI) | Extracted | Status |
+| Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| Whole-channel function checks, tt and every corner | 0 | 0 | | met |
-| Charge gain, high range | 0.85 to 1.15 V/pC | 0.890 (ss_cold) to 1.094 (ff_cold) | | met |
-| Charge gain, low range | 0.2805 to 0.3795 V/pC | 0.295 (ss_cold) to 0.361 (ff_cold) | | met |
-| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.984 to 1.008 | | met |
-| Charge gain, low range, 12 samples at tt | 0.2805 to 0.3795 V/pC | 0.325 to 0.332 | | met |
-| Charge gain, 12 samples at ss_cold and ff_cold (own row) | both ranges' limits | 0.888 to 1.117, 0.295 to 0.368 | | met |
-| `disc` edges other than one per event, and `pileup` flags, in the gain deck at 4 uA (own row) | 0 | 0 | | met |
-| Integral nonlinearity, 0.1 to 2 pC | at most 1% | 0.121% (ss_cold) | | met |
-| Integral nonlinearity, 0.3 to 6 pC | at most 1% | 0.281% (ss_hot) | | met |
-| Buffer current bandwidth, 30 pF, worst of `vref` 1.6, 1.8, 2.2 V | at least 100 MHz | 124.6 MHz (ss_hot) | 122.9 MHz alone in `buffer.toml` (ss_hot); with the real loads 212.1 MHz at ff_cold, and the operating point fails at the other corners | met on the schematic and alone |
-| Buffer loop phase margin, worst of the three `vref` | at least 50 deg | 58.7 deg (ff_cold) | 56.8 deg at ff_cold; the operating point fails at the other corners | met on the schematic |
-| Discriminator delay at the `disc` pin, 4 pC at 4 uA | at most 4 ns | 3.17 ns (ss_hot) | 3.24 ns (ss_hot) | met |
-| Discriminator delay at the `disc` pin, 4 pC at 40 uA | at most 4 ns | 3.81 ns (ss_hot) | 3.88 ns (ss_cold) | met |
-| Equivalent noise charge, high range, 200 ns, tt | at most 10 fC | 8.73 fC | | met (estimate from .noise) |
-| Power, idle, from a transient, tt | at most 12 mW | 5.73 mW | | met |
-| Integrator loop phase margin, 0.1 / 0.3 pF | at least 45 deg | 71.6 / 62.3 deg (ff_cold) | | met |
-| Baseline holder loop phase margin | at least 45 deg | 61.1 deg (ff_cold) | | met |
-| Baseline holder loop in the start-up state (own row) | at least 45 deg | 64.3 deg (ss_hot) | | met |
-| Whole-channel start-up (own row): baseline, no edge, first event | 0 failures | 0; baseline within 1.9 mV (ss_hot), first event -10.2% to +10.4% | | met |
-| Peak detector tracking loop / output buffer (own row) | at least 45 deg | 55.6 / 70.5 deg (ff_cold) | | met |
-| Master bias after fast and slow ramps | at least 5 uA | 7.5 uA (ss_cold) | | met |
-| Discriminator offset after the null, 12 samples at tt (own row) | within 1.5 uA at 3 sigma | -0.70 to +0.50 uA | | met |
-| Sequencer bench failures, unknowns after reset | 0 | 0, 0 | | met |
-| Baseline shift, model gain agreement | | | | not built, pending |
+| Whole-channel function checks, tt and every corner | 0 | 0 | drawn buffer | met |
+| Charge gain, high range | 0.85 to 1.15 V/pC | 0.889 (ss_cold) to 1.094 (ff_cold) | drawn buffer | met |
+| Charge gain, low range | 0.2805 to 0.3795 V/pC | 0.296 (ss_cold) to 0.361 (ff_cold) | drawn buffer | met |
+| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.969 to 1.004 | drawn buffer | met |
+| Charge gain, low range, 12 samples at tt | 0.2805 to 0.3795 V/pC | 0.321 to 0.331 | drawn buffer | met |
+| Charge gain, 12 samples at ss_cold and ff_cold (own row) | both ranges' limits | 0.875 to 1.114, 0.291 to 0.367 | drawn buffer | met |
+| `disc` edges other than one per event, and `pileup` flags, in the gain deck at 4 uA (own row) | 0 | 0 | drawn buffer | met |
+| Integral nonlinearity, 0.1 to 2 pC | at most 1% | 0.120% (ss_cold) | drawn buffer | met |
+| Integral nonlinearity, 0.3 to 6 pC | at most 1% | 0.295% (ss_hot) | drawn buffer | met |
+| Buffer current bandwidth, 30 pF, worst of `vref` 1.6, 1.8, 2.2 V | at least 100 MHz | 126.7 MHz (ss_hot); 122.8 MHz alone in `buffer.toml` | drawn buffer | met |
+| Buffer loop phase margin, worst of the three `vref` | at least 50 deg | 56.2 deg (ff_cold) | drawn buffer | met |
+| Discriminator delay at the `disc` pin, 4 pC at 4 uA | at most 4 ns | 3.25 ns (ss_hot) | drawn buffer | met |
+| Discriminator delay at the `disc` pin, 4 pC at 40 uA | at most 4 ns | 3.89 ns (ss_cold) | drawn buffer | met |
+| Equivalent noise charge, high range, 200 ns, tt | at most 10 fC | 8.73 fC | drawn buffer | met (estimate from .noise) |
+| Power, idle, from a transient, tt | at most 12 mW | 5.74 mW | drawn buffer | met |
+| Integrator loop phase margin, 0.1 / 0.3 pF | at least 45 deg | 72.0 / 62.7 deg (ff_cold) | drawn buffer | met |
+| Baseline holder loop phase margin | at least 45 deg | 61.1 deg (ff_cold) | drawn buffer | met |
+| Baseline holder loop in the start-up state (own row) | at least 45 deg | 64.3 deg (ss_hot) | drawn buffer | met |
+| Buffer servo / drain regulation loops (own rows) | at least 45 deg | 68.1 / 72.2 deg (ff_cold) | drawn buffer | met |
+| Discriminator clamp / idle-null loops (own rows) | at least 45 deg | 49.2 / 88.2 deg (ff_cold) | drawn buffer | met |
+| Whole-channel start-up (own row): baseline, no edge, first event | 0 failures | 0; baseline within 1.6 mV (ss_hot), first event -10.4% to +10.2% | drawn buffer | met |
+| Peak detector tracking loop / output buffer (own row) | at least 45 deg | 55.6 / 70.5 deg (ff_cold) | schematic | met |
+| Master bias after fast and slow ramps | at least 5 uA | 7.5 uA (ss_cold) | schematic | met |
+| Discriminator offset after the null, 12 samples at tt (own row) | within 1.5 uA at 3 sigma | -0.83 to +0.53 uA | drawn buffer | met |
+| Sequencer bench failures, unknowns after reset | 0 | 0, 0 | RTL | met |
+| Baseline shift, model gain agreement | | | model | not built, pending |
 | Sequencer flow slack and routing | | | | not built, pending |
-| Stretch: delay at most 2.5 ns | 2.5 ns | 3.81 ns (ss_hot) | 3.88 ns (ss_cold) | missed (stretch) |
-| Stretch: noise charge at most 6 fC | 6 fC | 8.73 fC | | missed (stretch) |
+| Stretch: delay at most 2.5 ns | 2.5 ns | 3.89 ns (ss_cold) | drawn buffer | missed (stretch) |
+| Stretch: noise charge at most 6 fC | 6 fC | 8.73 fC | drawn buffer | missed (stretch) |
 
-In CI, the `channel` bench's over-range case, a 6 pC event in the high range, drives the held
-peak to 2.96 to 3.55 V; the 1 pC event after it reads 0.90 to 1.11 pC at the corners'
-gains (0.999 pC at tt) and the baseline is back within 3.1 mV of 300 mV.
+In CI, the `channel` bench's over-range case, a 6 pC event in the high range, drives the
+held peak to 2.96 to 3.55 V; the 1 pC event after it reads within 0.5% of 1 pC at each
+corner's own gain, and the baseline is back within 3.1 mV of 300 mV.
 
-The drawn buffer has zero DRC errors in the kit's deck and matches its schematic (both
-cells), and its planted fault (a mirror dummy's gate on the mirror gate) fails LVS. The
-channel's planted fault (the peak detector buffer's Miller capacitor drawn a tenth of its
-value) fails the output buffer's phase-margin row at every corner.
+The drawn buffer has zero DRC errors in the kit's deck and its own extraction matches its
+schematic (both cells), and its planted fault (a mirror dummy's gate on the mirror gate)
+fails LVS. The channel's planted fault (the peak detector buffer's Miller capacitor drawn
+a tenth of its value) fails the output buffer's phase-margin row at every corner.
 
 The project adds rows of its own for the loops that no limit names (the buffer's servo
 and drain regulation, the discriminator's clamp and idle-null loops, the peak detector's
@@ -88,19 +83,20 @@ output buffer, the holder in the start-up state), for the discriminator's idle b
 and offset, for the gain under mismatch where it lies nearest its limits, for the
 channel's start-up, for the level shifters' safe state and for the noise estimate's
 independence of the sweep's end, and for `disc` edges and `pileup` flags that no event
-caused. All of them are met in CI. At the crossing corners every binding row is met.
-`signoff/pending` lists what is not met or not built yet, each with its reason: the
-buffer's headroom at `vref` 2.2 V, the channel's rows on the extracted buffer, the model
-and its rows, the sequencer's flow, two planted faults, the datasheet and the
-eight-channel step.
+caused. All of them are met in CI. `signoff/pending` lists what is not met or not built
+yet, each with its reason: the buffer's headroom at `vref` 2.2 V, the model and its rows,
+the sequencer's flow, two planted faults, the datasheet, the eight-channel step and the
+four open cases of the last design review (R25 to R28).
 
-The last clean CI run (commit b37dacb, the circuits and benches of this commit) took
-922 s of wall time on eight cores and 109.3 minutes of CPU time (user and system of every
-process that `.ci/run` waited for), against the 150 minutes allowed. The run before it
-(commit 5a22e06, the same circuits and benches and the same figures) took 1077 s and
-128.0 minutes, so the same run varies by about 20 minutes. By the times of its run
-folders, the gain deck's 40 runs took 44 minutes of single-thread time on the loaded
-machine, the channel deck 18, the linearity deck 17 and the start-up deck 8.
+The last clean CI run (commit 9a7d543, the circuits and benches of this commit) took
+1865 s of wall time on eight cores and 216.6 minutes of CPU time (user and system of
+every process that `.ci/run` waited for), over the 150 minutes allowed, and stands in
+`signoff/pending`. By the times of its run folders the gain deck's 40 runs took 93
+minutes, the channel deck 29, the linearity deck 26, the discriminator deck 14 and the
+start-up deck 13. The same gain run took 85 to 120 s at different times on this machine,
+and the last clean CI run on the schematics (commit b37dacb) took 109.3 minutes; the
+design notes give the comparison.
+
 
 ## Commands
 
