@@ -1,10 +1,7 @@
 """Flat netlist of a drawn cell with the fingers of each device joined.
 
-Magic extracts every finger as a MOS of its own. ngspice fails the whole channel's
-operating point on that netlist, while the same devices given as one instance of ng
-fingers converge, so the hierarchical extraction is flattened here and the fingers of
-each drawn device are joined, with their junction areas and perimeters summed. Every
-wiring capacitor is kept.
+ngspice fails the whole channel's operating point when every finger is a MOS of its
+own, and converges with one instance of ng fingers for each drawn device.
 """
 
 import re
