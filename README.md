@@ -27,7 +27,7 @@ The figures below come from the `signoff run signoff/frontend.toml` and `signoff
 signoff/buffer.toml` that `.ci/run` made in a fresh clone with an empty HOME (commit
 9a7d543, whose circuits and benches are those of this commit). Every bench that holds the
 input buffer runs on the drawn cells `input_buffer` and `buffer_bias`, as extracted by
-`make layout`; the other blocks run on their schematics. The Netlist column says which.
+`make layout`; the other blocks run on their schematics. The Netlist column says which: "buffer extracted" (the two buffer cells from their layout, the rest schematic), "schematic", "RTL" or "model".
 The same rows on the schematics of every block (the last CI run before the buffer's
 cells were extracted, commit b37dacb) are compared in the design notes. The crossing
 corners were run with `make crossings`, outside CI, on the schematics (commit 5eca370),
@@ -38,35 +38,35 @@ fewer. The delay rows are taken at the `disc` pin with 20 fF on it.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| Whole-channel function checks, tt and every corner | 0 | 0 | drawn buffer | met |
-| Charge gain, high range | 0.85 to 1.15 V/pC | 0.889 (ss_cold) to 1.094 (ff_cold) | drawn buffer | met |
-| Charge gain, low range | 0.2805 to 0.3795 V/pC | 0.296 (ss_cold) to 0.361 (ff_cold) | drawn buffer | met |
-| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.969 to 1.004 | drawn buffer | met |
-| Charge gain, low range, 12 samples at tt | 0.2805 to 0.3795 V/pC | 0.321 to 0.331 | drawn buffer | met |
-| Charge gain, 12 samples at ss_cold and ff_cold (own row) | both ranges' limits | 0.875 to 1.114, 0.291 to 0.367 | drawn buffer | met |
-| `disc` edges other than one per event, and `pileup` flags, in the gain deck at 4 uA (own row) | 0 | 0 | drawn buffer | met |
-| Integral nonlinearity, 0.1 to 2 pC | at most 1% | 0.120% (ss_cold) | drawn buffer | met |
-| Integral nonlinearity, 0.3 to 6 pC | at most 1% | 0.295% (ss_hot) | drawn buffer | met |
-| Buffer current bandwidth, 30 pF, worst of `vref` 1.6, 1.8, 2.2 V | at least 100 MHz | 126.7 MHz (ss_hot); 122.8 MHz alone in `buffer.toml` | drawn buffer | met |
-| Buffer loop phase margin, worst of the three `vref` | at least 50 deg | 56.2 deg (ff_cold) | drawn buffer | met |
-| Discriminator delay at the `disc` pin, 4 pC at 4 uA | at most 4 ns | 3.25 ns (ss_hot) | drawn buffer | met |
-| Discriminator delay at the `disc` pin, 4 pC at 40 uA | at most 4 ns | 3.89 ns (ss_cold) | drawn buffer | met |
-| Equivalent noise charge, high range, 200 ns, tt | at most 10 fC | 8.73 fC | drawn buffer | met (estimate from .noise) |
-| Power, idle, from a transient, tt | at most 12 mW | 5.74 mW | drawn buffer | met |
-| Integrator loop phase margin, 0.1 / 0.3 pF | at least 45 deg | 72.0 / 62.7 deg (ff_cold) | drawn buffer | met |
-| Baseline holder loop phase margin | at least 45 deg | 61.1 deg (ff_cold) | drawn buffer | met |
-| Baseline holder loop in the start-up state (own row) | at least 45 deg | 64.3 deg (ss_hot) | drawn buffer | met |
-| Buffer servo / drain regulation loops (own rows) | at least 45 deg | 68.1 / 72.2 deg (ff_cold) | drawn buffer | met |
-| Discriminator clamp / idle-null loops (own rows) | at least 45 deg | 49.2 / 88.2 deg (ff_cold) | drawn buffer | met |
-| Whole-channel start-up (own row): baseline, no edge, first event | 0 failures | 0; baseline within 1.6 mV (ss_hot), first event -10.4% to +10.2% | drawn buffer | met |
+| Whole-channel function checks, tt and every corner | 0 | 0 | buffer extracted | met |
+| Charge gain, high range | 0.85 to 1.15 V/pC | 0.889 (ss_cold) to 1.094 (ff_cold) | buffer extracted | met |
+| Charge gain, low range | 0.2805 to 0.3795 V/pC | 0.296 (ss_cold) to 0.361 (ff_cold) | buffer extracted | met |
+| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.969 to 1.004 | buffer extracted | met |
+| Charge gain, low range, 12 samples at tt | 0.2805 to 0.3795 V/pC | 0.321 to 0.331 | buffer extracted | met |
+| Charge gain, 12 samples at ss_cold and ff_cold (own row) | both ranges' limits | 0.875 to 1.114, 0.291 to 0.367 | buffer extracted | met |
+| `disc` edges other than one per event, and `pileup` flags, in the gain deck at 4 uA (own row) | 0 | 0 | buffer extracted | met |
+| Integral nonlinearity, 0.1 to 2 pC | at most 1% | 0.120% (ss_cold) | buffer extracted | met |
+| Integral nonlinearity, 0.3 to 6 pC | at most 1% | 0.295% (ss_hot) | buffer extracted | met |
+| Buffer current bandwidth, 30 pF, worst of `vref` 1.6, 1.8, 2.2 V | at least 100 MHz | 126.7 MHz (ss_hot); 122.8 MHz alone in `buffer.toml` | buffer extracted | met |
+| Buffer loop phase margin, worst of the three `vref` | at least 50 deg | 56.2 deg (ff_cold) | buffer extracted | met |
+| Discriminator delay at the `disc` pin, 4 pC at 4 uA | at most 4 ns | 3.25 ns (ss_hot) | buffer extracted | met |
+| Discriminator delay at the `disc` pin, 4 pC at 40 uA | at most 4 ns | 3.89 ns (ss_cold) | buffer extracted | met |
+| Equivalent noise charge, high range, 200 ns, tt | at most 10 fC | 8.73 fC | buffer extracted | met (estimate from .noise) |
+| Power, idle, from a transient, tt | at most 12 mW | 5.74 mW | buffer extracted | met |
+| Integrator loop phase margin, 0.1 / 0.3 pF | at least 45 deg | 72.0 / 62.7 deg (ff_cold) | buffer extracted | met |
+| Baseline holder loop phase margin | at least 45 deg | 61.1 deg (ff_cold) | buffer extracted | met |
+| Baseline holder loop in the start-up state (own row) | at least 45 deg | 64.3 deg (ss_hot) | buffer extracted | met |
+| Buffer servo / drain regulation loops (own rows) | at least 45 deg | 68.1 / 72.2 deg (ff_cold) | buffer extracted | met |
+| Discriminator clamp / idle-null loops (own rows) | at least 45 deg | 49.2 / 88.2 deg (ff_cold) | buffer extracted | met |
+| Whole-channel start-up (own row): baseline, no edge, first event | 0 failures | 0; baseline within 1.6 mV (ss_hot), first event -10.4% to +10.2% | buffer extracted | met |
 | Peak detector tracking loop / output buffer (own row) | at least 45 deg | 55.6 / 70.5 deg (ff_cold) | schematic | met |
 | Master bias after fast and slow ramps | at least 5 uA | 7.5 uA (ss_cold) | schematic | met |
-| Discriminator offset after the null, 12 samples at tt (own row) | within 1.5 uA at 3 sigma | -0.83 to +0.53 uA | drawn buffer | met |
+| Discriminator offset after the null, 12 samples at tt (own row) | within 1.5 uA at 3 sigma | -0.83 to +0.53 uA | buffer extracted | met |
 | Sequencer bench failures, unknowns after reset | 0 | 0, 0 | RTL | met |
 | Baseline shift, model gain agreement | | | model | not built, pending |
 | Sequencer flow slack and routing | | | | not built, pending |
-| Stretch: delay at most 2.5 ns | 2.5 ns | 3.89 ns (ss_cold) | drawn buffer | missed (stretch) |
-| Stretch: noise charge at most 6 fC | 6 fC | 8.73 fC | drawn buffer | missed (stretch) |
+| Stretch: delay at most 2.5 ns | 2.5 ns | 3.89 ns (ss_cold) | buffer extracted | missed (stretch) |
+| Stretch: noise charge at most 6 fC | 6 fC | 8.73 fC | buffer extracted | missed (stretch) |
 
 In CI, the `channel` bench's over-range case, a 6 pC event in the high range, drives the
 held peak to 2.96 to 3.55 V; the 1 pC event after it reads within 0.5% of 1 pC at each
