@@ -516,6 +516,30 @@ Benches and measurements
   whole-channel run spends most of its points on the clock's pulse source, whose four
   breakpoints a period each restart the step at a tenth of an edge, so that is where the
   next cut must come from.
+* The clock's pulse source cut the time step to a tenth of its 0.5 ns edges at each of its
+  four corners, and the step then doubled back up, 22 to 28 points a period. Measured by
+  hand on the gain deck at tt (one thread a run, runs paired at the same time, since the
+  same run took 85 s alone, 95 s with two at once and 104 to 140 s with eight at once):
+
+  - Without charges the run took 63 s against 105 s with them, and with the clock held
+    still too, 21 s: the clock's points cost about 3.4 Newton iterations each and were
+    two fifths of a whole-channel run.
+  - An XSPICE ``square`` source sets temporary breakpoints, which keep the step. With
+    0.1 ns edges the run took 5,497 points and 21,728 transient iterations against 8,198
+    and about 25,500, and 109 against 124 s. Its slow fall (9.6 ns, the logic uses rising
+    edges only) lets the step grow between rising edges: 4,493 points, 19,151 iterations,
+    84 against 93 s for the symmetric square.
+  - Gains at tt, high and low range: pulse 0.98622 and 0.32603 V/pC, symmetric square
+    0.98575 and 0.32601, slow fall 0.98622 and 0.32621.
+  - Longer rising edges save more points but not accuracy: square edges of 0.5 and 1 ns
+    moved the high range's gain by -0.28% and -0.7% at the decks' tolerance of 1e-3,
+    while at 1e-4 the 1 ns edges agreed with 0.1 ns edges within 0.03% (0.98579 against
+    0.98610 V/pC). Steps forced through a long edge during an event run at first order,
+    which the looser tolerance lets through, so the edge stays at 0.1 ns.
+
+  The same clock drives ``channel_startup``. The ``discriminator`` deck's transients took
+  steps of at most 20 ps over their idle stretch; 50 ps moved the delays by at most 3 ps
+  at tt and 4 ps at ss_hot and took the run at tt from 222 to 115 s.
 * The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
   fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
   lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high

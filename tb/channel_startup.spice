@@ -26,7 +26,11 @@ Cthreshold ith 0 1p
 * clock from 0.1 us before the release, rst_n low until then
 * The clock starts late only to save run time. The 1 ns high at the start of rst_n gives the
 * co-simulated logic the falling edge that resets it, as the asynchronous reset does in silicon.
-Vclk clk_source 0 pulse(0 {vddd} {release-0.1u} 0.5n 0.5n 4.5n 10n)
+* the clock of tb/channel_setup.spice, first rising 0.1 us before the release
+Vclock_start clock_start 0 pwl(0 0 {release-0.1097u-1p} 0 {release-0.1097u} 1)
+Aclock clock_start clk_source bench_clock
+.model bench_clock square(cntl_array=[0 1] freq_array=[1 100meg] out_low=0 out_high={vddd}
++ duty_cycle=0.03 rise_time=0.1n fall_time=9.6n)
 Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 {vddd} 1n {vddd} 1.2n 0 {release} 0 {release+0.2n} {vddd})
 Rrst rst_source rst_n 50

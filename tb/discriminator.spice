@@ -110,11 +110,12 @@ foreach tag 16 18 22
   end
   alter Inull_probe acmag=0
 
-  * 4 pC event at 4 and 40 uA, after a short idle stretch
+  * 4 pC event at 4 and 40 uA, after a short idle stretch; steps of at most 50 ps, against
+  * 20 ps before, moved the delays at tt by 3 ps at most and halved the deck's time
   foreach ith 4u 40u
     alterparam threshold = $ith
     reset
-    tran 20p 52n
+    tran 20p 52n 0 50p
     meas tran supply find v(vdda) at=1n
     meas tran core_supply find v(vddd) at=1n
     let half = supply / 2
@@ -163,7 +164,7 @@ alterparam cell_charge = 60f
 foreach ref 1.6 2.2
   alterparam reference = $ref
   reset
-  tran 20p 80n
+  tran 20p 80n 0 50p
   meas tran supply find v(vdda) at=1n
   let half = supply / 2
   meas tran cell_peak max v(timing) from=5n to=80n
@@ -181,7 +182,7 @@ alterparam event_charge = 1p
 foreach ref 1.6 2.2
   alterparam reference = $ref
   reset
-  tran 20p 60n
+  tran 20p 60n 0 50p
   meas tran supply find v(vdda) at=1n
   let half = supply / 2
   meas tran idle_peak max v(timing) from=5n to=40n

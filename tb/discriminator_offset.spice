@@ -56,12 +56,12 @@ foreach tag 16 22
   let ref = $tag / 10
   alterparam reference = $&ref
 
-  * idle stretch and one microcell, null loop running
+  * idle stretch and one microcell, null loop running, in steps of at most 50 ps
   alterparam freeze_time = 1
   alterparam ramp = 0
   alterparam cell_charge = 60f
   reset
-  tran 20p 70n
+  tran 20p 70n 0 50p
   meas tran supply find v(vdda) at=1n
   let half = supply / 2
   meas tran idle_peak max v(timing) from=2n to=20n
