@@ -517,7 +517,7 @@ Benches and measurements
   breakpoints a period each restart the step at a tenth of an edge, so that is where the
   next cut must come from.
 * The clock's pulse source cut the time step to a tenth of its 0.5 ns edges at each of its
-  four corners, and the step then doubled back up, 22 to 28 points a period. Measured by
+  four corners, and the step then grew back by doubling. Measured by
   hand on the gain deck at tt (one thread a run, runs paired at the same time, since the
   same run took 85 s alone, 95 s with two at once and 104 to 140 s with eight at once):
 
