@@ -2,6 +2,9 @@ PYTHON ?= python3
 CONFIG = signoff/frontend.toml
 CONFIGS = $(sort $(wildcard signoff/*.toml))
 CHECKED = $(filter-out %.limits.toml,$(CONFIGS))
+# whole-channel runs took a third more CPU time each with eight at once than with four
+# (design notes), so the sign-off runs at most four at a time
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 .PHONY: all rtl layout layout-plot logic-bench check unit signoff demo clean crossings
 
@@ -44,7 +47,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	status=0; for config in $(CHECKED); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CHECKED); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 check: unit signoff
 	@echo "--- signoff/pending"
