@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIG = signoff/frontend.toml
 CONFIGS = $(sort $(wildcard signoff/*.toml))
 CHECKED = $(filter-out %.limits.toml,$(CONFIGS))
-# whole-channel runs took a third more CPU time each with eight at once than with four
-# (design notes), so the sign-off runs at most four at a time
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# a whole-channel run takes more CPU time the more run beside it (design notes), so the
+# sign-off runs at most three at a time
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
 .PHONY: all rtl layout layout-plot logic-bench check unit signoff demo clean crossings
 
