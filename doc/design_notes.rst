@@ -540,6 +540,16 @@ Benches and measurements
   The same clock drives ``channel_startup``. The ``discriminator`` deck's transients took
   steps of at most 20 ps over their idle stretch; 50 ps moved the delays by at most 3 ps
   at tt and 4 ps at ss_hot and took the run at tt from 222 to 115 s.
+
+  The next clean CI run (commit 4cfdd5f, eight simulations at a time) took 167.7 CPU
+  minutes and 1487 s: the gain deck 76 minutes by its run folders, against 94, the
+  channel deck 18.5 against 30 and the linearity deck 18 against 27. Its gain runs took
+  114 s on average, while one alone took 69 s, so the cores' contention was the next
+  cost. The same gain run at tt, measured together later that day: 64 s alone, 66 to
+  69 s with three at once, 75 to 87 s with four and 81 to 88 s with six. ``make check``
+  now runs the sign-off with at most three simulations at a time: with four (commit
+  e98490e) CI took 146.8 CPU minutes and 2310 s, with three (commit 249755a) 134.4 CPU
+  minutes and 2808 s, the gain deck 55 minutes of it.
 * The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
   fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
   lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high

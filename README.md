@@ -25,7 +25,7 @@ the window, the hold and the resets.
 
 The figures below come from the `signoff run signoff/frontend.toml` and `signoff run
 signoff/buffer.toml` that `.ci/run` made in a fresh clone with an empty HOME (commit
-9a7d543, whose circuits and benches are those of this commit). Every bench that holds the
+249755a, whose circuits and benches are those of this commit). Every bench that holds the
 input buffer runs on the drawn cells `input_buffer` and `buffer_bias`, as extracted by
 `make layout`; the other blocks run on their schematics. The Netlist column says which: "buffer extracted" (the two buffer cells from their layout, the rest schematic), "schematic", "RTL" or "model".
 The same rows on the schematics of every block (the last CI run before the buffer's
@@ -41,15 +41,15 @@ fewer. The delay rows are taken at the `disc` pin with 20 fF on it.
 | Whole-channel function checks, tt and every corner | 0 | 0 | buffer extracted | met |
 | Charge gain, high range | 0.85 to 1.15 V/pC | 0.889 (ss_cold) to 1.094 (ff_cold) | buffer extracted | met |
 | Charge gain, low range | 0.2805 to 0.3795 V/pC | 0.296 (ss_cold) to 0.361 (ff_cold) | buffer extracted | met |
-| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.969 to 1.004 | buffer extracted | met |
-| Charge gain, low range, 12 samples at tt | 0.2805 to 0.3795 V/pC | 0.321 to 0.331 | buffer extracted | met |
+| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.970 to 1.004 | buffer extracted | met |
+| Charge gain, low range, 12 samples at tt | 0.2805 to 0.3795 V/pC | 0.322 to 0.331 | buffer extracted | met |
 | Charge gain, 12 samples at ss_cold and ff_cold (own row) | both ranges' limits | 0.875 to 1.114, 0.291 to 0.367 | buffer extracted | met |
 | `disc` edges other than one per event, and `pileup` flags, in the gain deck at 4 uA (own row) | 0 | 0 | buffer extracted | met |
-| Integral nonlinearity, 0.1 to 2 pC | at most 1% | 0.120% (ss_cold) | buffer extracted | met |
-| Integral nonlinearity, 0.3 to 6 pC | at most 1% | 0.295% (ss_hot) | buffer extracted | met |
+| Integral nonlinearity, 0.1 to 2 pC | at most 1% | 0.121% (tt) | buffer extracted | met |
+| Integral nonlinearity, 0.3 to 6 pC | at most 1% | 0.299% (ss_hot) | buffer extracted | met |
 | Buffer current bandwidth, 30 pF, worst of `vref` 1.6, 1.8, 2.2 V | at least 100 MHz | 126.7 MHz (ss_hot); 122.8 MHz alone in `buffer.toml` | buffer extracted | met |
 | Buffer loop phase margin, worst of the three `vref` | at least 50 deg | 56.2 deg (ff_cold) | buffer extracted | met |
-| Discriminator delay at the `disc` pin, 4 pC at 4 uA | at most 4 ns | 3.25 ns (ss_hot) | buffer extracted | met |
+| Discriminator delay at the `disc` pin, 4 pC at 4 uA | at most 4 ns | 3.24 ns (ss_hot) | buffer extracted | met |
 | Discriminator delay at the `disc` pin, 4 pC at 40 uA | at most 4 ns | 3.89 ns (ss_cold) | buffer extracted | met |
 | Equivalent noise charge, high range, 200 ns, tt | at most 10 fC | 8.73 fC | buffer extracted | met (estimate from .noise) |
 | Power, idle, from a transient, tt | at most 12 mW | 5.74 mW | buffer extracted | met |
@@ -58,7 +58,7 @@ fewer. The delay rows are taken at the `disc` pin with 20 fF on it.
 | Baseline holder loop in the start-up state (own row) | at least 45 deg | 64.3 deg (ss_hot) | buffer extracted | met |
 | Buffer servo / drain regulation loops (own rows) | at least 45 deg | 68.1 / 72.2 deg (ff_cold) | buffer extracted | met |
 | Discriminator clamp / idle-null loops (own rows) | at least 45 deg | 49.2 / 88.2 deg (ff_cold) | buffer extracted | met |
-| Whole-channel start-up (own row): baseline, no edge, first event | 0 failures | 0; baseline within 1.6 mV (ss_hot), first event -10.4% to +10.2% | buffer extracted | met |
+| Whole-channel start-up (own row): baseline, no edge, first event | 0 failures | 0; baseline within 1.5 mV (ss_hot), first event -10.3% to +10.2% | buffer extracted | met |
 | Peak detector tracking loop / output buffer (own row) | at least 45 deg | 55.6 / 70.5 deg (ff_cold) | schematic | met |
 | Master bias after fast and slow ramps | at least 5 uA | 7.5 uA (ss_cold) | schematic | met |
 | Discriminator offset after the null, 12 samples at tt (own row) | within 1.5 uA at 3 sigma | -0.83 to +0.53 uA | buffer extracted | met |
@@ -70,7 +70,7 @@ fewer. The delay rows are taken at the `disc` pin with 20 fF on it.
 
 In CI, the `channel` bench's over-range case, a 6 pC event in the high range, drives the
 held peak to 2.96 to 3.55 V; the 1 pC event after it reads within 0.5% of 1 pC at each
-corner's own gain, and the baseline is back within 3.1 mV of 300 mV.
+corner's own gain, and the baseline is back within 2.0 mV of `vbl`.
 
 The drawn buffer has zero DRC errors in the kit's deck and its own extraction matches its
 schematic (both cells), and its planted fault (a mirror dummy's gate on the mirror gate)
@@ -88,14 +88,15 @@ yet, each with its reason: the buffer's headroom at `vref` 2.2 V, the model and 
 the sequencer's flow, two planted faults, the datasheet, the eight-channel step and the
 four open cases of the last design review (R25 to R28).
 
-The last clean CI run (commit 9a7d543, the circuits and benches of this commit) took
-1865 s of wall time on eight cores and 216.6 minutes of CPU time (user and system of
-every process that `.ci/run` waited for), over the 150 minutes allowed, and stands in
-`signoff/pending`. By the times of its run folders the gain deck's 40 runs took 93
-minutes, the channel deck 29, the linearity deck 26, the discriminator deck 14 and the
-start-up deck 13. The same gain run took 85 to 120 s at different times on this machine,
-and the last clean CI run on the schematics (commit b37dacb) took 109.3 minutes; the
-design notes give the comparison.
+The last clean CI run (commit 249755a, the circuits and benches of this commit) took
+2808 s of wall time on eight cores, three simulations at a time, and 134.4 minutes of CPU
+time (user and system of every process that `.ci/run` waited for), against 150 allowed.
+By the times of its run folders the gain deck's 40 runs took 55 minutes, the channel deck
+18 and the linearity deck 18. The same benches run eight at a time took 167.7 minutes
+(1487 s, commit 4cfdd5f) and four at a time 146.8 minutes (2310 s, commit e98490e): on
+this machine a whole-channel run took 1.07 times its time alone with three at once, 1.26
+times with four and about 1.65 times with eight, and its speed alone varied by a fifth
+over the day. The design notes give the measurements.
 
 
 ## Commands
@@ -108,7 +109,9 @@ SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pend
 The test command builds everything from source (the sequencer for co-simulation and the
 drawn buffer's GDS), runs the unit tests, runs `signoff run` whole on every configuration
 in `signoff/` (`buffer.toml`, the drawn buffer alone, and `frontend.toml`, the channel)
-and prints the pending list:
+and prints the pending list. It runs at most three simulations at a time (`make check
+JOBS=N` sets another number), since each whole-channel run costs more CPU time the more
+run beside it:
 
     make check
 
