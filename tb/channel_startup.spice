@@ -26,7 +26,7 @@ Cthreshold ith 0 1p
 * clock from 0.1 us before the release, rst_n low until then
 * The clock starts late only to save run time. The 1 ns high at the start of rst_n gives the
 * co-simulated logic the falling edge that resets it, as the asynchronous reset does in silicon.
-* the clock of tb/channel_setup.spice, first rising 0.1 us before the release
+* the clock source of tb/channel_setup.spice
 Vclock_start clock_start 0 pwl(0 0 {release-0.1097u-1p} 0 {release-0.1097u} 1)
 Aclock clock_start clk_source bench_clock
 .model bench_clock square(cntl_array=[0 1] freq_array=[1 100meg] out_low=0 out_high={vddd}
