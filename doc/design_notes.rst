@@ -549,7 +549,8 @@ Benches and measurements
   69 s with three at once, 75 to 87 s with four and 81 to 88 s with six. ``make check``
   now runs the sign-off with at most three simulations at a time: with four (commit
   e98490e) CI took 146.8 CPU minutes and 2310 s, with three (commit 249755a) 134.4 CPU
-  minutes and 2808 s, the gain deck 55 minutes of it.
+  minutes and 2808 s, the gain deck 55 minutes of it, and with three again, two hours
+  later on the same benches (commit a0980c4), 116.3 CPU minutes and 2441 s.
 * The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
   fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
   lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high

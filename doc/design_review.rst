@@ -126,7 +126,7 @@ them.
      - minor
      - Budget of 3 CPU minutes per whole-channel run.
      - CI log; README
-     - held: on the schematics the whole CI took 128.0 and then 109.3 CPU minutes against 150, after the gain, linearity and start-up decks were shortened; with every buffer bench on the drawn cells it took 216.6 CPU minutes (31 minutes on eight cores), and with a clock source that keeps the time step, the discriminator's steps at 50 ps and three simulations at a time, 134.4 CPU minutes (47 minutes on eight cores, commit 249755a)
+     - held: on the schematics the whole CI took 128.0 and then 109.3 CPU minutes against 150, after the gain, linearity and start-up decks were shortened; with every buffer bench on the drawn cells it took 216.6 CPU minutes (31 minutes on eight cores), and with a clock source that keeps the time step, the discriminator's steps at 50 ps and three simulations at a time, 134.4 and 116.3 CPU minutes (47 and 41 minutes on eight cores, commits 249755a and a0980c4)
    * - S1
      - ``clear`` reopened the channel while a 6 pC event that arrived in HOLD was still
        on the integrator, and an edge during the peak reset could open a window onto the

@@ -25,7 +25,7 @@ the window, the hold and the resets.
 
 The figures below come from the `signoff run signoff/frontend.toml` and `signoff run
 signoff/buffer.toml` that `.ci/run` made in a fresh clone with an empty HOME (commit
-249755a, whose circuits and benches are those of this commit). Every bench that holds the
+a0980c4, whose circuits and benches are those of this commit). Every bench that holds the
 input buffer runs on the drawn cells `input_buffer` and `buffer_bias`, as extracted by
 `make layout`; the other blocks run on their schematics. The Netlist column says which: "buffer extracted" (the two buffer cells from their layout, the rest schematic), "schematic", "RTL" or "model".
 The same rows on the schematics of every block (the last CI run before the buffer's
@@ -88,15 +88,16 @@ yet, each with its reason: the buffer's headroom at `vref` 2.2 V, the model and 
 the sequencer's flow, two planted faults, the datasheet, the eight-channel step and the
 four open cases of the last design review (R25 to R28).
 
-The last clean CI run (commit 249755a, the circuits and benches of this commit) took
-2808 s of wall time on eight cores, three simulations at a time, and 134.4 minutes of CPU
+The last clean CI run (commit a0980c4, the circuits and benches of this commit) took
+2441 s of wall time on eight cores, three simulations at a time, and 116.3 minutes of CPU
 time (user and system of every process that `.ci/run` waited for), against 150 allowed.
-By the times of its run folders the gain deck's 40 runs took 55 minutes, the channel deck
-18 and the linearity deck 18. The same benches run eight at a time took 167.7 minutes
-(1487 s, commit 4cfdd5f) and four at a time 146.8 minutes (2310 s, commit e98490e): on
-this machine a whole-channel run took 1.07 times its time alone with three at once, 1.26
-times with four and about 1.65 times with eight, and its speed alone varied by a fifth
-over the day. The design notes give the measurements.
+The run before it, on the same benches (commit 249755a), took 2808 s and 134.4 minutes,
+the gain deck's 40 runs 55 minutes of it, the channel deck 18 and the linearity deck 18.
+The same benches run eight at a time took 167.7 minutes (1487 s, commit 4cfdd5f) and four
+at a time 146.8 minutes (2310 s, commit e98490e): on this machine a whole-channel run took
+1.07 times its time alone with three at once, 1.26 times with four and about 1.65 times
+with eight, and its speed alone varied by a fifth over the day. The design notes give the
+measurements.
 
 
 ## Commands
