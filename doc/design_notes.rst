@@ -551,6 +551,20 @@ Benches and measurements
   e98490e) CI took 146.8 CPU minutes and 2310 s, with three (commit 249755a) 134.4 CPU
   minutes and 2808 s, the gain deck 55 minutes of it, and with three again, two hours
   later on the same benches (commit a0980c4), 116.3 CPU minutes and 2441 s.
+* Other cuts tried by hand on the gain deck at tt and not used:
+
+  - A triangle clock (5 ns ramps, no flat) took 1,690 points, but with steps of up to
+    5 ns the bridge missed or misplaced edges: gains of 1.496 and 0.008 V/pC and a failed
+    ``disc`` check.
+  - Looser ``vntol`` (1e-5) and ``abstol`` (1e-10) left the iterations of a run without
+    charges where they were (4,455 to 4,494).
+  - ``method=trap`` took 16,928 transient iterations against 19,155 but only 67 against
+    69 s; the integration method stays as the project's.
+  - The operating point takes about 2,200 iterations of gmin stepping, a tenth of a run.
+    A ``.nodeset`` of every node from the tt operating point brought it to 20 with the
+    same gains (60 against 67 s, paired), while the nodes of any one block alone did not
+    avoid the stepping. Its node names include those that Magic generates in the drawn
+    cells, so it would have to be written anew from each extraction; it is not used.
 * The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
   fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
   lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high

@@ -111,7 +111,8 @@ foreach tag 16 18 22
   alter Inull_probe acmag=0
 
   * 4 pC event at 4 and 40 uA, after a short idle stretch; steps of at most 50 ps, against
-  * 20 ps before, moved the delays by 4 ps at most and took the run at tt from 222 to 115 s
+  * 20 ps before, moved the delays at tt and ss_hot by 4 ps at most and took the run at tt
+  * from 222 to 115 s
   foreach ith 4u 40u
     alterparam threshold = $ith
     reset
