@@ -10,11 +10,28 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
 all: rtl layout
 
-rtl: build/rtl/sequencer.vvp
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer_settled.vvp build/rtl/sequencer_divided.vvp
+
+START_CYCLES = $(shell sed -n 's/.*parameter int START_CYCLES = \([0-9]*\).*/\1/p' rtl/sequencer.sv)
+SETTLE_CYCLES = $(shell sed -n 's/.*parameter int SETTLE_CYCLES = \([0-9]*\).*/\1/p' rtl/sequencer.sv)
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# the build that decks beginning settled from their operating point bind to
+build/rtl/sequencer_settled.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -Psequencer.START_CYCLES=2 -Psequencer.SETTLE_CYCLES=2 -o $@ $<
+
+# the build that the start-up decks clock at 100 MHz / START_DIVIDE until the start-up ends
+START_DIVIDE = 20
+
+build/rtl/sequencer_divided.vvp: rtl/sequencer.sv Makefile
+	mkdir -p build/rtl
+	test $$(( $(START_CYCLES) % $(START_DIVIDE) + $(SETTLE_CYCLES) % $(START_DIVIDE) )) -eq 0
+	iverilog -g2012 -Wall -Psequencer.START_CYCLES=$$(( $(START_CYCLES) / $(START_DIVIDE) )) \
+		-Psequencer.SETTLE_CYCLES=$$(( $(SETTLE_CYCLES) / $(START_DIVIDE) )) -o $@ $<
 
 build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
 	mkdir -p build/rtl

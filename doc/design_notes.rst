@@ -196,6 +196,81 @@ Discriminator
   of 2.5 times the threshold current bring the error to -0.57 uA there.
 * The idle-null 1/10 copies of 1/1 and 2/1 um left a 3-sigma band of -1.62 to +1.45 uA.
   Copies of 2/2 and 4/2 um halve it. The offset row samples it over 12 seeds at tt.
+* The threshold that the pin sets is not the one applied (design review R28). The
+  ``threshold`` deck fires pulses of the bench shape whose peaks are 0.80 to 1.20 of the
+  setting in 0.05 steps, at ``vref`` 1.6 and 2.2 V. On the circuit as it stands the
+  smallest pulse that fires is, at 4, 10, 20 and 40 uA: 1.10, 1.00, 0.95, 0.90 (tt); 0.90,
+  0.85, 0.80, 0.80 (ss_hot); 1.00, 0.95, 0.90, 0.85 (ss_cold); 1.20, 1.05, 1.00, 0.95
+  (ff_cold). At ss_hot a 0.8 pulse fires at 20 and 40 uA. A slow ramp measured the clamp
+  current still flowing when the second inverter switches, as a fraction of its idle
+  value: 7.4% at 4 uA and 63% at 40 uA at ss_hot, 0.1 to 1.6% at tt and ff_cold. The
+  inverter's level and the clamp's cut-off move apart over the corners, so no fixed sink
+  fits them all. The buffer's peak gain also moves the ratio: at ss_hot a pulse reaches
+  the node at 0.85 of its peak, at ff_cold at 1.17. Attempts, with ``discriminator`` and
+  a delay deck of the same chain at ss_hot, ``vref`` 2.2 V:
+
+  1. The 2.5-fold trip sink replaced by a replica: a diode from the node of four clamp
+     widths at a tenth of the threshold copies the clamp's cut-off level at 2.5% of the
+     threshold, a copy of the second inverter sits on it, and its surplus current is
+     mirrored into the second inverter's sink. The switch point moved to 3.5 to 6.4% of
+     the clamp current at ss_hot and ff_cold, and the ratios to 0.8 to 0.9 at every
+     corner (two wrong outcomes at ss_hot and two at ff_cold, where the clamp loop's
+     overshoot on a 0.8 pulse reaches the new level). The 40 uA delay at ss_hot rose to
+     4.21 ns, over its 4 ns limit, because the early trip was what held it.
+  2. Attempt 1 with the second inverter, the replica and the sink doubled: 4.25 ns, the
+     extra load slowing ``clamp_drive``.
+  3. Attempt 1 with the replica at 12 um (a 5% level): 4.15 ns.
+  4. Attempt 1 with the first stage at 20 uA: 4.18 ns.
+
+  The circuit is kept as it was and ``threshold_outcomes`` stands in the pending list. A
+  deeper replica level (about 0.5%) should lift every ratio by about 0.1, but it needs
+  about 0.3 ns found elsewhere at ss_hot and 40 uA: the buffer takes 3.26 ns to deliver
+  40 uA there. In the deck, corners every 0.5 ns over the first 12 ns of each pulse hold
+  the time step; with a free step the clamp drive peaked about 15 mV higher on a 0.8 pulse
+  and flipped a close outcome.
+
+Pile-up detector
+----------------
+
+* A second event while ``disc`` is still high gave no edge, so no ``pileup`` (design
+  review R27). The first comparison tried watched the discriminator. Attempts, by hand at
+  tt with 2 pC and then 1 pC 60 ns later at 4 uA:
+
+  1. A copy of the clamp-sense current: the clamp carries the threshold minus the
+     signal and turns off once the event crosses the threshold, so while ``disc`` is high
+     ``clamp_sense`` only drifted down (0.525 to 0.444 V) and showed nothing of the
+     second event.
+  2. The buffer's regulation node through a follower and a capacitive-feedback amplifier
+     of gain 12: the input gate and the feedback device's channel cut the feedback
+     fraction to about 0.06, so 11 mV gave 46 mV over 15 ns.
+  3. The same with 100 and 10 fF and a PMOS feedback device: that device conducted at
+     0.8 V and diode-connected the amplifier.
+  4. The regulation node through an 8 ns RC into an NMOS pair: the follower's 20 kohm
+     lost a third of the 8 mV signal, and the pair gave a gain of about 2.6 at speed.
+  5. The comparison node (141 mV fall after 2 pC, but 38 mV after 6 pC and 13 mV after
+     12 pC) against its low-passed copy: the first pulse lasted 50 ns, and the first
+     event's decay left the filtered copy 14 to 25 mV low, which ate the second event's
+     30 to 45 mV.
+  6. A slope detector on the comparison node: its node took 35 ns to recover, and a few
+     microamperes could not lift the decision node within the 4 ns of the fall.
+
+  The detector now watches the integrator's output, whose slope is the event current
+  scaled up: a second event makes it jump again, by a factor of three or more for 1 pC
+  60 ns after 2 pC. A 0.1 pF capacitor turns the slope into a current in a diode with
+  2 uA standing, a twofold copy is compared against a once-copy filtered over 20 ns and
+  raised to 0.85 of the fast one with 1 uA of margin, and a decay never trips it. The
+  output is gated by the window. Steps: 50 fF with a filter on the diode's gate never
+  fired on the second event, because the filter loaded the diode; 100 fF at 0.5 uA
+  stretched the first pulse to 35 to 60 ns; a plain inverter on the comparison node
+  resolved only a few hundred millivolts near VDDA, so the trip is now a PMOS against a
+  2 uA sink and an NMOS holds the node above about 2 V. A 1 pC event 50 or 60 ns after
+  2 pC is flagged at tt, one 20 or 40 ns after is not (it merges into the first pulse).
+* With the detector in place the pile-up deck at tt still flagged a single 2 pC event:
+  the hard reset at the end of its window kicked the input, and ``disc`` fired 2 and
+  7 ns after the window closed, which the sequencer took as an event in the hold. The
+  same happened without the detector. The sequencer now ignores ``disc`` edges during the
+  hard reset that follows a window opened by ``disc``; an empty ``trig`` window still
+  takes them.
 
 Integrator
 ----------
@@ -285,6 +360,12 @@ Sequencer and level shifters
   ties the complementary node to VDDA, so the pulse stays under 45 mV.
 * The first bias core had PMOS devices too weak to reach their operating point. The
   mirror was resized and the resistor chosen for 5 uA a branch.
+* The level shifter's hardest case, VDDA 3.6 V with VDDD 1.08 V, was in no corner. It is
+  now in ``tb/crossings.toml`` at sf and ss, 0 C. Only the ``startup`` bench was run there
+  (``signoff sim tb/crossings.toml startup --corner level_up_high_vdda_low_vddd_sf`` and
+  ``_ss``): no level shifter output was wrong and none left its safe state while VDDD
+  was off. ``doc/crossings.rst`` is still the record of 2026-12-22 and gains these two
+  corners at the next ``make crossings``.
 
 Start-up
 --------
@@ -349,6 +430,43 @@ Start-up
      ``channel_startup`` and ``holder_loop`` at each corner).
 
   The holder's input followers from attempt 2 are kept.
+
+* A short reset during an event and an early release after power-up both went wrong
+  (design review R25, R26): the holder's fast start-up control switched its twenty-fold
+  mirrors on while the integrator still held the event, and a release 4 us after VDDD
+  came up found the references still settling. The sequencer now holds the analog side in
+  its start-up state after ``rst_n`` rises, drives ``ready`` itself, keeps ``busy`` high
+  and takes no edge until the loops have settled, and the holder's control is the same
+  slow inverter as the integrator's and the input source's. Steps, each run with
+  ``channel_early_release`` (release 0.2 us after VDDD is up, then ``rst_n`` low for
+  100 ns inside a 2 pC window):
+
+  10. ``ready`` given by the sequencer, active high: the co-simulated outputs read 0 in
+      the operating point, so the event decks began in the start-up state, and the slow
+      controls were still turning over at the gain deck's first event, which read 0.008
+      instead of 0.5 pC. The sequencer now gives ``start_up``, inverted at its driver, so
+      an operating point is the settled state and VDDD off still means ``ready`` low.
+  11. Hard reset held through the whole count (15 us start-up, 5 us settling), ss_cold:
+      the start-up balance left a residual current on the hard reset's 100 kohm, which
+      became a 60 mV baseline error on the soft reset's 1 Mohm when the hard reset
+      ended, and the 1 pC event after the reset read -26.8%. The hard reset now ends with
+      the start-up state, so that the baseline settles in the idle configuration.
+  12. With that change, 5 us of settling left the baseline 8.3 mV (ss_cold) and 7.5 mV
+      (tt) from ``vbl`` after the reset: the end of the start-up state moved the hold node
+      by 16 mV and the normal loop took it back with its 2 us time constant. At ss_cold
+      the hold node was also still slewing 15 us after the early release. The start-up
+      state now lasts 1,800 cycles and the settling 1,000: at the four corners the
+      baseline lies within 1.4 mV before each event and the events read at the corners'
+      gain.
+  13. Run time: the early-release deck with the full count at 100 MHz took 11 minutes
+      of CPU at ss_cold (two counts, 13,000 time points, about 8 a clock period). The
+      start-up decks now bind a build with both counts divided by twenty and clock it at
+      5 MHz until the start-up ends, so the controls move at the chip's times. The logic
+      bench checks the counts in cycles.
+
+  During the start-up state of the early release at ss_cold ``disc`` rose at 12.8 and
+  19.0 us while the input source's gate settled. No edge is taken then, and none comes
+  after the start-up state.
 
 Noise
 -----
@@ -565,6 +683,17 @@ Benches and measurements
     same gains (60 against 67 s, paired), while the nodes of any one block alone did not
     avoid the stepping. Its node names include those that Magic generates in the drawn
     cells, so it would have to be written anew from each extraction; it is not used.
+  - Events 0.3 us closer together in the low range (the deck 2.6 instead of 2.9 us long)
+    took 68 s, but the low range's gain fell 0.34% (0.32605 to 0.32495 V/pC), because its
+    first event then came 0.6 us after the range was latched, before the baseline had
+    settled from the switch.
+* Idle clocked time costs 8 to 10 time points a clock period whatever the clock's shape
+  (edges of 0.1, 1 and 2.5 ns, a square or a digital oscillator into a bridge, with or
+  without the co-simulated logic): after each corner of the waveform the time step
+  restarts small and may only double from one point to the next. The bridge into the
+  logic adds about 1.6 Newton iterations a point (the gain deck without its events, 2.2 us
+  at tt, by hand). A count of thousands of cycles is
+  therefore simulated at a divided clock (Start-up, step 13).
 * The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
   fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
   lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high

@@ -7,9 +7,8 @@ files and ran no simulation. A second reading of the revised plan added cases S1
 The first transistor cut was then reviewed the same way, from its benches and two
 modified runs at ss_hot and the kit's DRC deck, which added cases R16 to R22. The corners,
 mismatch and the drawn buffer were reviewed from the sign-off's extraction, a
-finger-joined extraction and whole-channel waveforms, which added cases R23 to R28. R25
-to R28 (a reset inside an event, an early release after power-up, a second event while
-``disc`` is high, and the threshold that the pin sets) are not fixed yet and stand in the
+finger-joined extraction and whole-channel waveforms, which added cases R23 to R28. R28
+(the threshold that the pin sets) is unmet at ss_hot after four attempts and stands in the
 pending list. Each case is kept below with its fix and the test or run that covers it. The status column
 says what the current benches show, on the buffer's drawn cells wherever a bench holds
 them.
@@ -249,3 +248,48 @@ them.
      - held: no edge after the release at any corner; at ss_hot the servo output moved
        0.17 mV and the comparison node 1.1 mV; largest coupling left 3.5 fF, ``ready`` to
        ``source_reference``, which the bypass holds on 30 pF at the release
+   * - R25
+     - ``rst_n`` low for 100 ns inside a 2 pC window (tt, 4 uA): the holder's fast start-up
+       control switched its twenty-fold mirrors on while the integrator still held the
+       event, and the baseline read 245 mV after the release; three 1 pC events read 0.816
+       to 0.928 pC.
+     - serious
+     - One slow start-up control in every block, the holder's too; the integrator in its
+       hard reset through the start-up state; the sequencer's self-timed start-up below
+       after every release.
+     - ``channel_early_release`` (``reset_during_event``) at every corner
+     - held: 28.5 us after the release the baseline within 0.4 mV of ``vbl`` and the
+       1 pC event at the corners' gain (-10.2% to +10.4%)
+   * - R26
+     - ``rst_n`` released 4 us after VDDD was up (ss_cold): the source gate's reference
+       was still settling, and 6 us later the baseline was 848 mV from ``vbl`` and a 1 pC
+       event gave no ``disc`` edge.
+     - serious
+     - The sequencer holds the start-up state for 1,800 cycles after ``rst_n`` rises,
+       then lets the loops settle for 1,000 with ``busy`` high and no edge taken; sized at
+       ss_cold from a release right after VDDD is up.
+     - ``channel_early_release`` and ``channel_startup`` at every corner; ``logic``
+       bench (start-up count, reset in a window and during the count)
+     - held: baseline within 1.4 mV before the first event, no ``disc`` edge after the
+       start-up state, first 1 pC event at the corners' gain
+   * - R27
+     - A second event while ``disc`` is still high gave no edge, so no ``pileup``: at
+       4 uA ``disc`` stays high 143 ns after 2 pC and 186 ns after 6 pC, against a 200
+       to 210 ns window.
+     - serious
+     - A pile-up detector compares the slope of the integrator's output with its own
+       filtered copy inside the window; the sequencer sets ``pileup`` on a second rise.
+       ``disc`` edges during the hard reset after a window are no longer taken as events.
+     - ``pileup`` at every corner; ``logic`` bench (long ``disc`` pulse with one and two
+       rises, a rise outside a window)
+     - held: 1 pC 60 ns after 2 pC flagged and single 2 pC and 6 pC events not, at every
+       corner; a second event 40 ns or less after 2 pC is not flagged (tt)
+   * - R28
+     - The smallest pulse that fires is 0.5 of the setting at 40 uA and ss_hot, and 0.95
+       to 1.25 at 4 uA over the corners.
+     - serious
+     - None kept: a replica trip level brought every ratio to 0.8 to 0.9 but put the
+       40 uA delay at 4.21 ns at ss_hot, over its 4 ns limit (design notes).
+     - ``threshold`` at every corner, ``vref`` 1.6 and 2.2 V
+     - open: at ss_hot a 0.8 pulse fires at 20 and 40 uA (smallest firing pulse 0.80 of
+       the setting); 0.85 to 1.20 at the other corners

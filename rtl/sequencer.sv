@@ -3,11 +3,14 @@
 module sequencer #(
     parameter int WINDOW_CYCLES = 20,
     parameter int HARD_RESET_CYCLES = 5,
-    parameter int RELEASE_CYCLES = 30
+    parameter int RELEASE_CYCLES = 30,
+    parameter int START_CYCLES = 1800,
+    parameter int SETTLE_CYCLES = 1000
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic disc,
+    input  logic rise,
     input  logic trig,
     input  logic clear,
     input  logic range_select,
@@ -15,6 +18,8 @@ module sequencer #(
     output logic int_reset,
     output logic peak_arm,
     output logic busy,
+    output logic freeze,
+    output logic start_up,
     output logic valid,
     output logic pileup,
     output logic range_q
@@ -32,11 +37,34 @@ module sequencer #(
     logic armed;
     logic [4:0] count;
 
+    // start-up: the analog side stays in its start-up state, with the integrator in
+    // hard reset, for START_CYCLES after rst_n rises, then its loops settle for
+    // SETTLE_CYCLES with busy still high and no capture
+    localparam int START_LAST = START_CYCLES + SETTLE_CYCLES - 1;
+    localparam int START_WIDTH = $clog2(START_LAST + 1);
+    logic starting;
+    logic [START_WIDTH-1:0] start_count;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            starting <= 1'b1;
+            start_up <= 1'b1;
+            start_count <= '0;
+        end else if (starting) begin
+            start_count <= start_count + 1'b1;
+            if (start_count == START_WIDTH'(START_CYCLES - 1))
+                start_up <= 1'b0;
+            if (start_count == START_WIDTH'(START_LAST))
+                starting <= 1'b0;
+        end
+
     // edge captures, clocked by the event inputs
     logic disc_first;
     logic disc_second;
     logic disc_late;
     logic trig_first;
+    logic rise_first;
+    logic rise_second;
     logic disc_toggle;
     logic trig_toggle;
     logic capture;
@@ -46,6 +74,11 @@ module sequencer #(
     // captures and toggles are cleared from a clocked flag rather than from
     // rst_n, so that a reset held low since power-up still reaches them at the
     // first clock edge
+    // the hard reset at the end of a window that held a large event kicks the input and
+    // can fire disc, so edges during that reset are not taken as a second event
+    logic reset_kick;
+    assign reset_kick = window_closed & int_reset & ~released & disc_first;
+
     always_ff @(posedge disc or negedge armed)
         if (!armed) begin
             disc_first <= 1'b0;
@@ -53,8 +86,10 @@ module sequencer #(
             disc_late <= 1'b0;
         end else begin
             disc_first <= 1'b1;
-            disc_second <= disc_first;
-            disc_late <= window_closed;
+            if (!reset_kick) begin
+                disc_second <= disc_first;
+                disc_late <= window_closed;
+            end
         end
 
     always_ff @(posedge trig or negedge armed)
@@ -62,6 +97,18 @@ module sequencer #(
             trig_first <= 1'b0;
         else
             trig_first <= 1'b1;
+
+    // rises of the integrated current, which the pile-up detector reports inside the
+    // window: the first belongs to the event that opened it, and rises outside a
+    // window (events below threshold in idle) are not counted
+    always_ff @(posedge rise or negedge capture)
+        if (!capture) begin
+            rise_first <= 1'b0;
+            rise_second <= 1'b0;
+        end else begin
+            rise_first <= 1'b1;
+            rise_second <= rise_first;
+        end
 
     // edges are counted only in release, so clearing the toggles in rearm is harmless
     always_ff @(posedge disc or negedge armed)
@@ -94,7 +141,7 @@ module sequencer #(
             trig_edge_sync <= '0;
         end else begin
             capture_sync <= {capture_sync[0], capture};
-            pile_sync <= {pile_sync[0], disc_second | disc_late};
+            pile_sync <= {pile_sync[0], disc_second | disc_late | rise_second};
             clear_sync <= {clear_sync[0], clear};
             range_sync <= {range_sync[0], range_select};
             disc_edge_sync <= {disc_edge_sync[1:0], disc_toggle};
@@ -121,11 +168,18 @@ module sequencer #(
             rearm <= 1'b0;
             armed <= 1'b0;
             count <= '0;
-            int_reset <= 1'b0;
+            int_reset <= 1'b1;
             valid <= 1'b0;
             pileup <= 1'b0;
+        end else if (starting) begin
+            // the hard reset ends with the start-up state, so that the baseline settles in
+            // the idle configuration; armed together with the fall of busy
+            armed <= start_count == START_WIDTH'(START_LAST);
+            if (start_count == START_WIDTH'(START_CYCLES - 1))
+                int_reset <= 1'b0;
         end else if (!busy_held) begin
             armed <= 1'b1;
+            int_reset <= 1'b0;
             if (captured) begin
                 busy_held <= 1'b1;
                 count <= '0;
@@ -185,7 +239,8 @@ module sequencer #(
 
     // outputs from one capture and one flag each, free of glitches
     assign window = capture & ~window_closed;
-    assign busy = capture | busy_held;
+    assign freeze = capture | busy_held;
+    assign busy = starting | freeze;
     assign peak_arm = capture & ~released;
 
 endmodule

@@ -38,9 +38,12 @@ XChold vdda hold vdda vdda sg13_hv_pmos w=240u l=20u ng=12 $ 20 pF of thick oxid
 * start-up output mirrors, until ready
 * Extra output mirrors, with the pair at its own bias, slew 20 pF about twenty times faster.
 * The integrator's start-up soft reset keeps this loop's crossover below its pole.
-* Both switches are nmos, so they open together.
-XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMstart_p start ready vdda vdda sg13_hv_pmos w=1u l=0.4u
+* Both switches are nmos, so they open together. The control turns over in about a
+* microsecond, as the integrator's and the input source's do, so all three leave the
+* start-up state on one slow edge.
+XMstart_n start ready vss vss sg13_hv_nmos w=0.5u l=40u
+XMstart_p start ready vdda vdda sg13_hv_pmos w=0.5u l=40u
+XCstart start vss cap_cmim w=18u l=18u $ 0.5 pF
 XMsink_start sink_start diode_ref vss vss sg13_hv_nmos w=8u l=4u $ shorter than the diode, so its gate loads the diode little
 XMsink_switch error_out start sink_start vss sg13_hv_nmos w=1u l=0.45u
 XMsource_start source_start source_diode vdda vdda sg13_hv_pmos w=8u l=4u

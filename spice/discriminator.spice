@@ -1,4 +1,4 @@
-.subckt discriminator node ith out freeze ibias vdda vss null_out null_in clamp_drive clamp_gate
+.subckt discriminator node ith out freeze ibias vdda vss null_out null_in clamp_drive clamp_gate clamp_sense
 
 * bias references
 XMbias ibias ibias vss vss sg13_hv_nmos w=8u l=2u $ 10 uA unit
@@ -39,8 +39,8 @@ XMfirst_p clamp_drive node rail rail sg13_hv_pmos w=12u l=0.4u ng=2
 XMfirst_n clamp_drive ibias vss vss sg13_hv_nmos w=2u l=0.5u $ 10 uA, small drain; the short length lowers the loop gain near crossover
 
 * clamp
-XMclamp clamp_drain clamp_gate node node sg13_hv_pmos w=6u l=0.4u $ keeps its gate off the rail at 40 uA
-XMclamp_sense clamp_drain clamp_drain vss vss sg13_hv_nmos w=40u l=2u ng=10 $ 4 um by 2 um fingers, shared with the null copy
+XMclamp clamp_sense clamp_gate node node sg13_hv_pmos w=6u l=0.4u $ keeps its gate off the rail at 40 uA
+XMclamp_sense clamp_sense clamp_sense vss vss sg13_hv_nmos w=40u l=2u ng=10 $ 4 um by 2 um fingers, shared with the null copy
 
 * output inverters
 XMsecond_p second clamp_drive vdda vdda sg13_hv_pmos w=1.2u l=0.4u $ threshold well above the idle drive at 4 uA, so the clamp is cut off before it trips
@@ -59,7 +59,7 @@ XMfreeze_p freeze_bar freeze vdda vdda sg13_hv_pmos w=1u l=0.4u
 XMfreeze_n freeze_bar freeze vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMnull_threshold null_source ith vdda vdda sg13_hv_pmos w=2u l=2u $ threshold over 10, one finger; smaller fingers left 0.5 uA sigma
 XMnull_source_switch null_out freeze null_source vdda sg13_hv_pmos w=1u l=0.4u
-XMnull_clamp null_sink clamp_drain vss vss sg13_hv_nmos w=4u l=2u $ clamp current over 10, one finger
+XMnull_clamp null_sink clamp_sense vss vss sg13_hv_nmos w=4u l=2u $ clamp current over 10, one finger
 XMnull_sink_switch null_out freeze_bar null_sink vss sg13_hv_nmos w=1u l=0.45u
 XChold null_out vss cap_cmim w=36u l=36u $ 2 pF, loop crossover near 0.3 MHz
 

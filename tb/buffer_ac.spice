@@ -26,7 +26,7 @@ Vsumming_ammeter summing buffer_summing 0
 Xintegrator summing integrator_out integrator_out vbl idle idle idle vdda bias_integrator vdda 0 integrator
 Xholder integrator_out summing vbl idle holder_error holder_error vdda bias_holder vdda 0 baseline_holder
 Vcomparison_ammeter comparison buffer_comparison 0
-Xdiscriminator comparison threshold discriminator_out idle bias_discriminator vdda 0 null null clamp clamp discriminator
+Xdiscriminator comparison threshold discriminator_out idle bias_discriminator vdda 0 null null clamp clamp clamp_sense discriminator
 Ithreshold threshold 0 4u
 Vidle idle 0 0
 

@@ -1,6 +1,8 @@
 * whole-channel surroundings shared by the channel-level decks
 * each deck drives ith_source, trig_source, clear_source and range_source
 
+.include sequencer_settled.spice
+
 * supplies
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -12,16 +14,7 @@ Rthreshold_output ith_source 0 10meg
 Cthreshold ith 0 1p
 
 * readout pins through 50 ohm
-* 100 MHz clock, rising in 0.1 ns at 13.2 ns and every 10 ns after, and falling slowly,
-* since the sequencer uses rising edges only. A square code model's corners are temporary
-* breakpoints, which keep the time step, where a pulse source's corners cut it to a tenth,
-* and the slow fall lets the step grow between rising edges: the gain deck at tt took 4,493
-* time points, against 8,198 with a pulse clock of 0.5 ns edges
-Vclock_start clock_start 0 pwl(0 0 3.499n 0 3.5n 1)
-Aclock clock_start clk_source bench_clock
-.model bench_clock square(cntl_array=[0 1] freq_array=[1 100meg] out_low=0 out_high={vddd}
-+ duty_cycle=0.03 rise_time=0.1n fall_time=9.6n)
-Rclk clk_source clk 50
+Xclock clk bench_clock first=13.2n
 * rst_n is high in the operating point, so the channel starts settled out of its start-up
 * state, and falls at 1 ns so that the co-simulated logic sees the edge that resets it.
 Vrst rst_source 0 pwl(0 {vddd} 1n {vddd} 1.2n 0 50n 0 50.2n {vddd})

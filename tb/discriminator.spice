@@ -37,7 +37,7 @@ Inull_probe 0 null_in dc 0 ac 0
 * chain under test, as the channel has it up to the disc pin
 Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda vdda 0 buffer_bias
 Xbuffer in vref summing comparison regulation regulation cascode cascode servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
-Xdiscriminator comparison ith timing freeze bias_discriminator vdda 0 null_out null_in clamp_drive clamp_gate discriminator
+Xdiscriminator comparison ith timing freeze bias_discriminator vdda 0 null_out null_in clamp_drive clamp_gate clamp_sense discriminator
 Xlevel_down timing disc_core vdda vddd 0 level_down
 Cwire_disc_core disc_core 0 5f
 Xpin_disc disc disc_core vddd 0 sg13g2_buf_8

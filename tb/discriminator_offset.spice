@@ -35,7 +35,7 @@ Rsumming summing_source summing 10
 * chain under test, loops closed as in the channel
 Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda vdda 0 buffer_bias
 Xbuffer in vref summing comparison regulation regulation cascode cascode servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
-Xdiscriminator comparison ith timing freeze bias_discriminator vdda 0 null null clamp clamp discriminator
+Xdiscriminator comparison ith timing freeze bias_discriminator vdda 0 null null clamp clamp clamp_sense discriminator
 Xlevel_down timing disc_core vdda vddd 0 level_down
 Cwire_disc_core disc_core 0 5f
 Xpin_disc disc disc_core vddd 0 sg13g2_buf_8

@@ -27,7 +27,7 @@ Xlow_large in sipm_pulse charge=4.5p start=2.605u
 * and moved the gains by at most 0.06% at tt, ss_cold and ff_cold (held peaks by 1.1 mV)
 .options reltol=1e-3
 .tran 1n 2.9u 0 5n
-.save v(vout) v(disc) v(pileup) v(vddd)
+.save v(vout) v(disc) v(pileup) v(vddd) v(vbl)
 
 .control
 run
@@ -39,6 +39,14 @@ let gain_high = (held_high_large - held_high_small) / 1.0
 let gain_low = (held_low_large - held_low_small) / 3.0
 echo "gain_high_vpc = $&gain_high"
 echo "gain_low_vpc = $&gain_low"
+
+* pedestal: the held value above vbl where each range's line through its two events
+* crosses zero charge; the channel deck reads an empty trig window at each corner
+meas tran reference find v(vbl) at=0.1u
+let pedestal_high_mv = (held_high_small - 0.5 * gain_high - reference) * 1000
+let pedestal_low_mv = (held_low_small - 1.5 * gain_low - reference) * 1000
+echo "pedestal_high_mv = $&pedestal_high_mv"
+echo "pedestal_low_mv = $&pedestal_low_mv"
 
 * one disc edge within 20 ns of each charge and no other, and no pileup flag, at 4 uA
 meas tran supply_digital find v(vddd) at=0.1u

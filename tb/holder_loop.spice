@@ -14,13 +14,14 @@ Vwindow window_source 0 0
 Rwindow window_source window 1k
 Vrange range_source 0 {range_state*vdd}
 Rrange range_source range 1k
-Vhard_reset hard_reset_source 0 0
+Vhard_reset hard_reset_source 0 {(1-ready_state)*vdd}
 Rhard_reset hard_reset_source hard_reset 1k
 Vfreeze freeze_source 0 0
 Rfreeze freeze_source freeze 1k
 Varm arm_source 0 0
 Rarm arm_source arm 1k
-* ready low is the start-up state, with the holder's start mirrors and the filter bypasses on
+* ready low is the start-up state, with the holder's start mirrors, the filter bypasses and the
+* integrator's hard reset on
 Vready ready_source 0 {ready_state*vdd}
 Rready ready_source ready 1k
 
@@ -29,7 +30,7 @@ Xdetector in sipm_detector
 Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo ready vdda 0 buffer_bias
 Xbuffer in vref summing comparison regulation regulation amplifier_drain amplifier_drain servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
 Xthreshold ith threshold_sink current=10u
-Xdiscriminator comparison ith discriminator_out freeze bias_discriminator vdda 0 null null clamp clamp discriminator
+Xdiscriminator comparison ith discriminator_out freeze bias_discriminator vdda 0 null null clamp clamp clamp_sense discriminator
 Cdiscriminator_load discriminator_out 0 20f
 Cwire_summing summing 0 10f
 

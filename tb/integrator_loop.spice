@@ -27,7 +27,7 @@ Xdetector in sipm_detector
 Xbuffer_bias vref common bias_buffer pmos_bias load_bias source_gate servo vdda vdda 0 buffer_bias
 Xbuffer in vref buffer_summing comparison regulation regulation amplifier_drain amplifier_drain servo common bias_buffer pmos_bias load_bias source_gate vdda 0 input_buffer
 Xthreshold ith threshold_sink current=10u
-Xdiscriminator comparison ith discriminator_out freeze bias_discriminator vdda 0 null null clamp clamp discriminator
+Xdiscriminator comparison ith discriminator_out freeze bias_discriminator vdda 0 null null clamp clamp clamp_sense discriminator
 Cdiscriminator_load discriminator_out 0 20f
 Cwire_summing summing 0 10f
 

@@ -25,7 +25,7 @@ Xholder out summing vbl 0 holder_error holder_hold vdda bias_holder vdda 0 basel
 * in a window, and the noise with the loop closed, as in idle, where it tracks slow noise.
 Lfreeze holder_error holder_hold 1e12
 Xpeak out vout vbl 0 0 bias_peak vdda 0 peak_loop peak_loop peak_feedback peak_feedback peak_detector
-Xdiscriminator comparison ith discriminator_out 0 bias_discriminator vdda 0 null null clamp clamp discriminator
+Xdiscriminator comparison ith discriminator_out 0 bias_discriminator vdda 0 null null clamp clamp clamp_sense discriminator
 Cadc vout 0 2p
 Cdiscriminator_load discriminator_out 0 20f
 

@@ -6,16 +6,17 @@ module sequencer_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic disc = 1'b0;
+    logic rise = 1'b0;
     logic trig = 1'b0;
     logic clear = 1'b0;
     logic range_select = 1'b0;
-    logic window, int_reset, peak_arm, busy, valid, pileup, range_q;
+    logic window, int_reset, peak_arm, busy, freeze, start_up, valid, pileup, range_q;
 
     sequencer dut (
-        .clk(clk), .rst_n(rst_n), .disc(disc), .trig(trig), .clear(clear),
+        .clk(clk), .rst_n(rst_n), .disc(disc), .rise(rise), .trig(trig), .clear(clear),
         .range_select(range_select), .window(window), .int_reset(int_reset),
-        .peak_arm(peak_arm), .busy(busy), .valid(valid), .pileup(pileup),
-        .range_q(range_q)
+        .peak_arm(peak_arm), .busy(busy), .freeze(freeze), .start_up(start_up),
+        .valid(valid), .pileup(pileup), .range_q(range_q)
     );
 
     always #5 clk = ~clk;
@@ -117,8 +118,12 @@ module sequencer_tb;
 
     // no unknown output once out of reset
     always @(negedge clk) if (started)
-        check($countbits({window, int_reset, peak_arm, busy, valid, pileup, range_q},
-                         1'bx, 1'bz) == 0, "unknown output");
+        check($countbits({window, int_reset, peak_arm, busy, freeze, start_up, valid, pileup,
+                          range_q}, 1'bx, 1'bz) == 0, "unknown output");
+
+    // out of start-up the analog freeze is the busy pin
+    always @(negedge clk) if (started)
+        check(start_up === 1'b0 && freeze === busy, "freeze differs from busy out of start-up");
 
     // intra-assignment delays, so pulses can overlap without blocking the caller
     task automatic pulse_disc(input realtime delay, input realtime width = 20.0);
@@ -129,6 +134,11 @@ module sequencer_tb;
     task automatic pulse_trig(input realtime delay, input realtime width = 20.0);
         trig <= #(delay) 1'b1;
         trig <= #(delay + width) 1'b0;
+    endtask
+
+    task automatic pulse_rise(input realtime delay, input realtime width = 3.0);
+        rise <= #(delay) 1'b1;
+        rise <= #(delay + width) 1'b0;
     endtask
 
     task automatic pulse_clear(input realtime delay);
@@ -160,6 +170,63 @@ module sequencer_tb;
         check(pileup === 1'b0, "pileup on a single event");
     endtask
 
+    // start-up after a release of rst_n: the start-up state with the integrator in hard
+    // reset for the start count, then the loops settle for the settle count with busy high;
+    // no edge is captured until idle
+    task automatic start_up_count;
+        realtime released, ready_at, idle_at;
+        int cycles;
+        released = $realtime;
+        check(busy === 1'b1 && int_reset === 1'b1 && start_up === 1'b1 && freeze === 1'b0
+              && {window, peak_arm, valid, pileup} === 4'b0, "start-up state after the release");
+        fork
+            begin
+                repeat (4) begin
+                    #(($unsigned($random(seed)) % 20000) * 1.0 + 50.0);
+                    pulse_disc(0);
+                    pulse_trig(3.0);
+                    pulse_rise(1.0);
+                end
+            end
+        join_none
+        cycles = 0;
+        while (start_up === 1'b1) begin
+            @(negedge clk);
+            cycles++;
+            reset_unknowns += $countbits({window, int_reset, peak_arm, busy, freeze, start_up,
+                                          valid, pileup, range_q}, 1'bx, 1'bz);
+            if (start_up === 1'b1)
+                check(busy === 1'b1 && int_reset === 1'b1 && window === 1'b0 && freeze === 1'b0,
+                      "start-up state left early");
+        end
+        ready_at = $realtime;
+        check(cycles >= dut.START_CYCLES && cycles <= dut.START_CYCLES + 1,
+              $sformatf("start-up state lasted %0d cycles", cycles));
+        cycles = 0;
+        while (busy === 1'b1) begin
+            @(negedge clk);
+            cycles++;
+            reset_unknowns += $countbits({window, int_reset, peak_arm, busy, freeze, start_up,
+                                          valid, pileup, range_q}, 1'bx, 1'bz);
+            if (busy === 1'b1)
+                check(int_reset === 1'b0 && window === 1'b0 && start_up === 1'b0 && freeze === 1'b0,
+                      "settling left early");
+        end
+        idle_at = $realtime;
+        check(cycles >= dut.SETTLE_CYCLES && cycles <= dut.SETTLE_CYCLES + 2,
+              $sformatf("settling lasted %0d cycles", cycles));
+        disable fork;
+        disc = 1'b0;
+        trig = 1'b0;
+        rise = 1'b0;
+        #0.01;
+        check({window, int_reset, peak_arm, busy, freeze, start_up, valid, pileup} === 8'b0,
+              "idle outputs after start-up");
+        $display("start-up %0.3f us to ready, %0.3f us to idle",
+                 (ready_at - released) / 1000.0, (idle_at - released) / 1000.0);
+        started = 1'b1;
+    endtask
+
     int rises;
     realtime hold_start;
 
@@ -168,16 +235,10 @@ module sequencer_tb;
 
         // outputs known after the first clock edges of reset
         #22;
-        reset_unknowns += $countbits({window, int_reset, peak_arm, busy, valid, pileup, range_q},
-                                     1'bx, 1'bz);
+        reset_unknowns += $countbits({window, int_reset, peak_arm, busy, freeze, start_up, valid,
+                                      pileup, range_q}, 1'bx, 1'bz);
         #11.3 rst_n = 1'b1;
-        repeat (10) begin
-            @(negedge clk);
-            reset_unknowns += $countbits({window, int_reset, peak_arm, busy, valid, pileup, range_q},
-                                         1'bx, 1'bz);
-        end
-        check({window, int_reset, peak_arm, busy, valid, pileup, range_q} === 7'b0,
-              "idle outputs after reset");
+        start_up_count();
         started = 1'b1;
 
         // window length at random phases
@@ -214,8 +275,14 @@ module sequencer_tb;
         check(pileup === 1'b0, "pileup not cleared by a new window");
         @(negedge window);
 
+        // disc in the hard reset at the end of the window is its kick, not an event
+        #10;
+        pulse_disc(0, 5.0);
+        #30;
+        check(pileup === 1'b0, "disc in the hard reset after the window set pileup");
+
         // disc in hold sets pileup, trig in hold does not
-        #100;
+        #60;
         pulse_trig(0);
         #50;
         check(window === 1'b0 && pileup === 1'b0, "trig in hold");
@@ -350,18 +417,61 @@ module sequencer_tb;
         pulse_clear(60);
         wait (busy === 1'b0);
 
-        // reset in the middle of a window returns to idle at once
+        // one long disc pulse: a second rise of the current sets pileup, the first does not
+        wait_idle();
+        rises = window_rises;
+        pulse_disc(0, 180.0);
+        pulse_rise(1.0);
+        @(negedge window);
+        check(pileup === 1'b0, "the opening event's own rise set pileup");
+        pulse_clear(60);
+        wait (busy === 1'b0);
+        check(pileup === 1'b0, "one rise in a long disc pulse set pileup");
+
+        // a rise with no window open, as an event below threshold gives, is not counted
+        wait_idle();
+        pulse_rise(0);
+        #100;
+        pulse_disc(0, 180.0);
+        pulse_rise(1.0);
+        @(negedge window);
+        check(pileup === 1'b0, "a rise before the window set pileup");
+        pulse_clear(60);
+        wait (busy === 1'b0);
+
+        wait_idle();
+        rises = window_rises;
+        pulse_disc(0, 180.0);
+        pulse_rise(1.0);
+        pulse_rise(61.0);
+        @(negedge window);
+        check(window_rises == rises + 1, "rises in a long disc pulse opened a window");
+        check(pileup === 1'b1, "a second rise in a long disc pulse did not set pileup");
+        pulse_clear(60);
+        wait (busy === 1'b0);
+
+        // reset in the middle of a window enters the start-up state at once
         wait_idle();
         started = 1'b0;
         pulse_disc(0);
         pulse_disc(40);
         #100 rst_n = 1'b0;
         #1;
-        check({window, int_reset, peak_arm, busy, valid, pileup} === 6'b0,
-              "reset during a window");
+        check({window, peak_arm, valid, pileup, freeze} === 5'b0
+              && {busy, int_reset, start_up} === 3'b111, "reset during a window");
+        #100 rst_n = 1'b1;
+        start_up_count();
+        single_event(1'b0);
+
+        // reset during the start-up count starts the count again
+        wait_idle();
+        started = 1'b0;
+        #50 rst_n = 1'b0;
         #40 rst_n = 1'b1;
-        repeat (3) @(posedge clk);
-        started = 1'b1;
+        repeat (dut.START_CYCLES / 2) @(posedge clk);
+        #1 rst_n = 1'b0;
+        #40 rst_n = 1'b1;
+        start_up_count();
         single_event(1'b0);
 
         wait_idle();
@@ -372,7 +482,7 @@ module sequencer_tb;
 
     // watchdog on a stuck sequence
     initial begin
-        #200000;
+        #1000000;
         $display("FAIL: bench timed out");
         $display("reset_unknowns = %0d", reset_unknowns);
         $display("failures = %0d", failures + 1);

@@ -28,3 +28,25 @@ Ith ith 0 {current}
 Rith ith 0 10meg
 Cith ith 0 1p
 .ends threshold_sink
+
+* 100 MHz clock through 50 ohm, rising in 0.1 ns at {first} and every 10 ns after
+* A square code model's corners are temporary breakpoints, which keep the time step, where a
+* pulse source's corners cut it to a tenth, and the slow fall lets the step grow between
+* rising edges, since the sequencer uses rising edges only. The gain deck at tt took 4,493
+* time points, against 8,198 with a pulse clock of 0.5 ns edges. The model's first rising
+* edge comes 9.7 ns after its control steps up.
+.subckt bench_clock clk first=13.2n
+Vstart start 0 pwl(0 0 {first-9.7n-1p} 0 {first-9.7n} 1)
+Aclock start source clock_wave
+.model clock_wave square(cntl_array=[0 1] freq_array=[1 100meg] out_low=0 out_high={vddd}
++ duty_cycle=0.03 rise_time=0.1n fall_time=9.6n)
+Rclk source clk 50
+.ends bench_clock
+
+* the same clock at 5 MHz while control is at 1 and at 100 MHz while it is at 2
+.subckt switched_clock clk control
+Aclock control source clock_wave
+.model clock_wave square(cntl_array=[0 1 2] freq_array=[1 5meg 100meg] out_low=0 out_high={vddd}
++ duty_cycle=0.03 rise_time=0.1n fall_time=9.6n)
+Rclk source clk 50
+.ends switched_clock

@@ -15,9 +15,9 @@ the window, the hold and the resets.
  SiPM ->  in +-[ input_buffer ]-- 1:1 (cascoded) -->[ discriminator ]--> level_down --> disc
  30 pF       |  regulated PMOS CG   |                                                    |
              |  + 10:1 / 1:1 mirror +-- 10:1 --> summing node (0.3 V)             [ sequencer ] <- clk rst_n trig clear range
-                                              |                                     |  window int_reset peak_arm busy range_q
+                                              |                                     |  window int_reset peak_arm freeze ready range_q
                        baseline_holder ------>+ [ integrator 0.1 / 0.3 pF ]--+      v  (level_up)
-                        ^ frozen while busy                                  +--> [ peak_detector ] --> vout
+                        ^ frozen in an event                                +--> [ peak_detector ] --> vout
                         +----------------------------------------------------+
 ```
 
@@ -147,6 +147,7 @@ and level shifters around it. The benches in `tb/` include the top netlist.
 | input_buffer | regulated PMOS common gate, 200 uA input source, common-centroid 10:1 and cascoded 1:1 mirrors (drawn) |
 | integrator | two-stage Miller op-amp, 0.1 + 0.2 pF cap_cmim, range switch, hard and soft reset, coarse cancel, start-up soft reset and cancel-filter bypass |
 | baseline_holder | clipping error transconductor, hold capacitor, freeze, correction output, start-up output mirrors |
+| pileup_detector | slope of the integrator's output against its own filtered copy, gated by the window, for a second event while `disc` is high |
 | discriminator | cancel and threshold sources, clamped comparison node, idle-null loop, inverters |
 | peak_detector | PMOS-mirror rectifier, hold capacitor, reset and hold switches, buffer into 2 pF |
 | level_up, level_down | shifters between VDDD and VDDA |
@@ -161,12 +162,13 @@ to VDDA are thick-oxide PMOS capacitors, which count as MOS.
 | buffer_bias | 1,224 | 10,109 | 128 | 39,248 (414 x 95 um) |
 | input_buffer | 324 | 2,675 | 582 | 25,894 (126 x 205 um) |
 | integrator | 1,270 | 5,616 | 269 | |
-| baseline_holder | 0 | 5,605 | 144 | |
+| baseline_holder | 324 | 5,644 | 144 | |
 | discriminator | 1,789 | 465 | 0 | |
 | peak_detector | 1,861 | 1,011 | 238 | |
 | level_up (six) | 24 | 48 | 0 | |
-| level_down | 0 | 2 | 0 | |
-| channel | 6,816 | 27,256 | 1,377 | |
+| pileup_detector | 269 | 49 | 48 | |
+| level_down (two) | 0 | 4 | 0 | |
+| channel | 7,409 | 27,346 | 1,425 | |
 
 No MIM device is larger than 1,332 um2.
 
@@ -180,22 +182,77 @@ No MIM device is larger than 1,332 um2.
 | vbl | input | 0.3 V | baseline reference |
 | ith | input | 4 to 40 uA | threshold current, drawn out of the pin |
 | range | input | VDDD | 0 selects 1 V/pC, 1 selects 0.33 V/pC; latched in IDLE |
-| clk, rst_n | input | VDDD | 100 MHz sequencer clock; reset, active low |
+| clk, rst_n | input | VDDD | 100 MHz sequencer clock; reset, active low, which starts the 28.5 us start-up (see Start-up) |
 | trig | input | VDDD | opens a window as a discriminator edge does; it must arrive before the charge or within 5 ns of its start |
 | clear | input | VDDD | readout done, releases the hold |
 | disc | output | VDDD | timing edge; the delay rows are taken with 20 fF on the pin |
-| valid, busy, pileup | output | VDDD | peak held; channel busy; a second discriminator edge while busy |
-| vout | output | 0.3 to 2.55 V | held peak, into a 2 pF ADC sampling load |
+| valid, busy, pileup | output | VDDD | peak held; channel busy, and high through the start-up; a second event in the window or the hold (see Pile-up) |
+| vout | output | 0.3 to 2.55 V | held peak, into a 2 pF ADC sampling load; an over-range event drives it up to 3.55 V at VDDA 3.3 V, with no flag |
 | vdda, vddd, vss | supply | | 3.3 V, 1.2 V, ground |
 
 ## Start-up
 
-Hold `rst_n` low while VDDA and VDDD come up. While it is low the input source's and the
-coarse cancel's gate filters are bypassed, the holder's output is mirrored twenty-fold
-and the integrator's soft reset is lowered, so the slow loops settle in microseconds
-instead of the filters' 50 ms and 0.2 s. The whole-channel start-up bench ramps VDDA from
-0 in 10 us, VDDD 1 us later, and releases `rst_n` at 40 us; 6 us after the release the
-baseline lies within 10 mV of `vbl`, no `disc` edge has come, and the first 1 pC event
-reads within 15%. Earlier releases were not run. The integrator's start-up control turns
-over in about half a microsecond, so a shorter low pulse on `rst_n` resets the sequencer
-and leaves the analog loops as they were.
+Hold `rst_n` low while VDDA and VDDD come up. `rst_n` low puts the analog side into its
+start-up state at once: the input source's and the coarse cancel's gate filters are
+bypassed, the holder's output is mirrored twenty-fold, the integrator's soft reset is
+lowered and its hard reset is on, so that the slow loops settle in microseconds instead of
+the filters' 50 ms and 0.2 s, and an event's charge is drained. After `rst_n` rises the
+sequencer keeps the start-up state for 1,800 clock cycles (18 us at 100 MHz), then
+releases the three start-up controls together on one slow edge of about a microsecond
+and ends the hard reset. The loops then settle for 1,000 more cycles. `busy` is high from
+the fall of `rst_n` until 28 us after its rise, and no `disc` edge is taken as an event
+until then. `disc` may toggle during the start-up state of a power-up while the
+references settle.
+
+| Start-up figure | Value |
+|---|---|
+| `rst_n` low time, least | 100 ns |
+| earliest release of `rst_n` | as soon as VDDD is up |
+| settle time, from the rise of `rst_n` to reading right | 28.5 us |
+| `busy` meanwhile | high |
+
+These figures hold for VDDA rising from 0 in 10 us or faster and VDDD following it. The
+start-up count was sized at ss_cold, where a release 0.2 us after VDDD is up found the
+holder's hold node still slewing 15 us later. A reset at any time, inside an event's
+window too, brings the channel back within the same settle time.
+
+The whole-channel benches check this at every corner on the drawn buffer cells:
+`channel_early_release` ramps VDDA from 0 in 10 us and VDDD 1 us later, releases `rst_n`
+0.2 us after VDDD is up, reads a 1 pC event, then pulls `rst_n` low for 100 ns inside the
+window of a 2 pC event and reads a 1 pC event after the settle time; `channel_startup`
+releases `rst_n` at 40 us. Both check that `busy` falls within the settle time, that the
+baseline lies within 10 mV of `vbl` before each event, that no `disc` edge comes after
+the start-up state, and that each 1 pC event reads within 15%. These two decks clock the
+sequencer at 5 MHz until the start-up ends, with its start-up counts divided by twenty,
+so the analog side sees its controls at the times above for a twentieth of the clock
+edges; the logic bench checks the counts themselves at 100 MHz.
+
+## Pile-up
+
+`pileup` is set by a second `disc` edge in the window or the hold, and by a second rise of
+the event current inside the window while `disc` is still high from the first event. The
+pile-up detector compares the slope of the integrator's output with its own filtered
+copy, so it sees a new event riding on the decay of the first. At 4 uA and tt, a 1 pC
+event 50 or 60 ns after a 2 pC event is flagged and one 20 or 40 ns after it is not,
+because it merges into the first event's rise (runs by hand on the `pileup` deck). The
+`disc` edges during the 50 ns hard reset that follows a window opened by `disc` are not
+taken as events, because that reset kicks the input and can fire `disc` after a
+full-scale event. The `pileup` deck checks at every corner that 1 pC 60 ns after 2 pC sets
+the flag and that a single 2 pC or 6 pC event does not.
+
+## Threshold
+
+The threshold that the channel applies differs from the `ith` setting by the corner. The
+`threshold` deck fires pulses of the bench shape (1 ns rise, 40 ns decay) whose peak
+current is 0.80 to 1.20 of the setting in 0.05 steps, at `vref` 1.6 and 2.2 V, and gives
+the smallest that fires, the worse of the two `vref` values:
+
+| Corner | 4 uA | 10 uA | 20 uA | 40 uA |
+|---|---|---|---|---|
+| tt | 1.10 | 1.00 | 0.95 | 0.90 |
+| ss_hot | 0.90 | 0.85 | 0.80 | 0.80 |
+| ss_cold | 1.00 | 0.95 | 0.90 | 0.85 |
+| ff_cold | 1.20 | 1.05 | 1.00 | 0.95 |
+
+At ss_hot a pulse peaking at 0.8 of the setting fires at 20 and 40 uA, so the
+`threshold_outcomes` row is unmet there and stands in `signoff/pending`.
