@@ -694,6 +694,11 @@ Benches and measurements
   logic adds about 1.6 Newton iterations a point (the gain deck without its events, 2.2 us
   at tt, by hand). A count of thousands of cycles is
   therefore simulated at a divided clock (Start-up, step 13).
+* The clean CI run of commit bbe5e80 took 169.9 CPU minutes and 3865 s, over the 150
+  allowed. Summed from its run folders: gain 65 minutes, linearity 17, channel 16,
+  early release 13, start-up 7, discriminator offset 7, pile-up 5.5, threshold 5; the
+  channel's faults took 559 s of wall time. The run before these decks took 116.3 to
+  134.4 minutes. Not yet cut.
 * The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
   fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
   lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high

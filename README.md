@@ -25,7 +25,7 @@ the window, the hold and the resets.
 
 The figures below come from the `signoff run signoff/frontend.toml` and `signoff run
 signoff/buffer.toml` that `.ci/run` made in a fresh clone with an empty HOME (commit
-a0980c4, whose circuits and benches are those of this commit). Every bench that holds the
+bbe5e80, whose circuits and benches are those of this commit). Every bench that holds the
 input buffer runs on the drawn cells `input_buffer` and `buffer_bias`, as extracted by
 `make layout`; the other blocks run on their schematics. The Netlist column says which: "buffer extracted" (the two buffer cells from their layout, the rest schematic), "schematic", "RTL" or "model".
 The same rows on the schematics of every block (the last CI run before the buffer's
@@ -41,8 +41,8 @@ fewer. The delay rows are taken at the `disc` pin with 20 fF on it.
 | Whole-channel function checks, tt and every corner | 0 | 0 | buffer extracted | met |
 | Charge gain, high range | 0.85 to 1.15 V/pC | 0.889 (ss_cold) to 1.094 (ff_cold) | buffer extracted | met |
 | Charge gain, low range | 0.2805 to 0.3795 V/pC | 0.296 (ss_cold) to 0.361 (ff_cold) | buffer extracted | met |
-| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.970 to 1.004 | buffer extracted | met |
-| Charge gain, low range, 12 samples at tt | 0.2805 to 0.3795 V/pC | 0.322 to 0.331 | buffer extracted | met |
+| Charge gain, high range, 12 samples at tt | 0.85 to 1.15 V/pC | 0.970 to 1.005 | buffer extracted | met |
+| Charge gain, low range, 12 samples at tt | 0.2805 to 0.3795 V/pC | 0.321 to 0.331 | buffer extracted | met |
 | Charge gain, 12 samples at ss_cold and ff_cold (own row) | both ranges' limits | 0.875 to 1.114, 0.291 to 0.367 | buffer extracted | met |
 | `disc` edges other than one per event, and `pileup` flags, in the gain deck at 4 uA (own row) | 0 | 0 | buffer extracted | met |
 | Integral nonlinearity, 0.1 to 2 pC | at most 1% | 0.121% (tt) | buffer extracted | met |
@@ -58,7 +58,12 @@ fewer. The delay rows are taken at the `disc` pin with 20 fF on it.
 | Baseline holder loop in the start-up state (own row) | at least 45 deg | 64.3 deg (ss_hot) | buffer extracted | met |
 | Buffer servo / drain regulation loops (own rows) | at least 45 deg | 68.1 / 72.2 deg (ff_cold) | buffer extracted | met |
 | Discriminator clamp / idle-null loops (own rows) | at least 45 deg | 49.2 / 88.2 deg (ff_cold) | buffer extracted | met |
-| Whole-channel start-up (own row): baseline, no edge, first event | 0 failures | 0; baseline within 1.5 mV (ss_hot), first event -10.3% to +10.2% | buffer extracted | met |
+| Whole-channel start-up, `rst_n` released at 40 us (own row) | 0 failures | 0; `busy` low 28.0 us after the release, baseline within 0.44 mV, first event -10.3% to +10.3% | buffer extracted | met |
+| Whole-channel start-up, `rst_n` released 0.2 us after VDDD is up (own row) | 0 failures | 0; baseline within 1.34 mV (ss_hot), first event -10.5% to +10.1% | buffer extracted | met |
+| `rst_n` low for 100 ns inside a 2 pC window at 4 uA (own row) | 0 failures | 0; 28.5 us later baseline within 0.44 mV, 1 pC event -10.3% to +10.3% | buffer extracted | met |
+| Pile-up: 1 pC 60 ns after 2 pC flagged, single 2 pC and 6 pC not, 4 uA (own row) | 0 failures | 0 | buffer extracted | met |
+| Threshold: 0.8 of the setting quiet, 1.2 fires, 4 to 40 uA, `vref` 1.6 and 2.2 V (own row) | 0 wrong outcomes | 3 at ss_hot, 0 elsewhere | buffer extracted | missed, pending (R28) |
+| Pedestal, the zero-charge intercept of the gain deck, 12 samples at tt | | -26.9 to +16.3 mV (high), -20.9 to +18.1 mV (low) | buffer extracted | printed |
 | Peak detector tracking loop / output buffer (own row) | at least 45 deg | 55.6 / 70.5 deg (ff_cold) | schematic | met |
 | Master bias after fast and slow ramps | at least 5 uA | 7.5 uA (ss_cold) | schematic | met |
 | Discriminator offset after the null, 12 samples at tt (own row) | within 1.5 uA at 3 sigma | -0.83 to +0.53 uA | buffer extracted | met |
@@ -74,8 +79,10 @@ corner's own gain, and the baseline is back within 2.0 mV of `vbl`.
 
 The drawn buffer has zero DRC errors in the kit's deck and its own extraction matches its
 schematic (both cells), and its planted fault (a mirror dummy's gate on the mirror gate)
-fails LVS. The channel's planted fault (the peak detector buffer's Miller capacitor drawn
-a tenth of its value) fails the output buffer's phase-margin row at every corner.
+fails LVS. The channel's planted faults fail their rows at every corner: the peak detector
+buffer's Miller capacitor drawn a tenth of its value fails the output buffer's
+phase-margin row, and the holder's start-up control wired to `rst_n` fails the early
+release row.
 
 The project adds rows of its own for the loops that no limit names (the buffer's servo
 and drain regulation, the discriminator's clamp and idle-null loops, the peak detector's
@@ -85,20 +92,20 @@ channel's start-up, for the level shifters' safe state and for the noise estimat
 independence of the sweep's end, and for `disc` edges and `pileup` flags that no event
 caused. All of them are met in CI. `signoff/pending` lists what is not met or not built
 yet, each with its reason: the buffer's headroom at `vref` 2.2 V, the model and its rows,
-the sequencer's flow, two planted faults, the datasheet, the eight-channel step and the
-four open cases of the last design review (R25 to R28).
+the sequencer's flow, two planted faults, the datasheet, the eight-channel step, the
+threshold row of design review R28 and the CI time.
 
-The last clean CI run (commit a0980c4, the circuits and benches of this commit) took
-2441 s of wall time on eight cores, three simulations at a time, and 116.3 minutes of CPU
-time (user and system of every process that `.ci/run` waited for), against 150 allowed.
-The run before it, on the same benches (commit 249755a), took 2808 s and 134.4 minutes,
-the gain deck's 40 runs 55 minutes of it, the channel deck 18 and the linearity deck 18.
-The same benches run eight at a time took 167.7 minutes (1487 s, commit 4cfdd5f) and four
-at a time 146.8 minutes (2310 s, commit e98490e): on this machine a whole-channel run took
-1.07 times its time alone with three at once, 1.26 times with four and about 1.65 times
-with eight, and its speed alone varied by a fifth over the day. The design notes give the
-measurements.
-
+The last clean CI run (commit bbe5e80, the circuits and benches of this commit) took
+3865 s of wall time on eight cores, three simulations at a time, and 169.9 minutes of CPU
+time (user and system of every process that `.ci/run` waited for), over the 150 allowed;
+this stands in `signoff/pending`. The gain deck's 40 runs took 65 minutes of it, the
+linearity and channel decks 17 and 16, the early-release deck 13, the start-up deck 7,
+the pile-up and threshold decks 5.5 and 5 (each bench's runs summed from its run
+folders), and the channel's two faults 559 s of wall time. The run before this change (commit a0980c4)
+took 2441 s and 116.3 minutes, and the same benches two hours earlier 134.4 minutes: on
+this machine a whole-channel run took 1.07 times its time alone with three at once, 1.26
+times with four and about 1.65 times with eight, and its speed alone varied by a fifth
+over the day. The design notes give the measurements.
 
 ## Commands
 
@@ -245,7 +252,7 @@ the flag and that a single 2 pC or 6 pC event does not.
 The threshold that the channel applies differs from the `ith` setting by the corner. The
 `threshold` deck fires pulses of the bench shape (1 ns rise, 40 ns decay) whose peak
 current is 0.80 to 1.20 of the setting in 0.05 steps, at `vref` 1.6 and 2.2 V, and gives
-the smallest that fires, the worse of the two `vref` values:
+the smallest that fires, the worse of the two `vref` values (CI run of commit bbe5e80):
 
 | Corner | 4 uA | 10 uA | 20 uA | 40 uA |
 |---|---|---|---|---|
