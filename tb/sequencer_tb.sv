@@ -116,10 +116,14 @@ module sequencer_tb;
     always @(range_q) if (started)
         check(busy === 1'b0, "range_q changed while busy");
 
+    function automatic int unknown_outputs;
+        return $countbits({window, int_reset, peak_arm, busy, freeze, start_up, valid, pileup,
+                           range_q}, 1'bx, 1'bz);
+    endfunction
+
     // no unknown output once out of reset
     always @(negedge clk) if (started)
-        check($countbits({window, int_reset, peak_arm, busy, freeze, start_up, valid, pileup,
-                          range_q}, 1'bx, 1'bz) == 0, "unknown output");
+        check(unknown_outputs() == 0, "unknown output");
 
     // out of start-up the analog freeze is the busy pin
     always @(negedge clk) if (started)
@@ -193,8 +197,7 @@ module sequencer_tb;
         while (start_up === 1'b1) begin
             @(negedge clk);
             cycles++;
-            reset_unknowns += $countbits({window, int_reset, peak_arm, busy, freeze, start_up,
-                                          valid, pileup, range_q}, 1'bx, 1'bz);
+            reset_unknowns += unknown_outputs();
             if (start_up === 1'b1)
                 check(busy === 1'b1 && int_reset === 1'b1 && window === 1'b0 && freeze === 1'b0,
                       "start-up state left early");
@@ -206,8 +209,7 @@ module sequencer_tb;
         while (busy === 1'b1) begin
             @(negedge clk);
             cycles++;
-            reset_unknowns += $countbits({window, int_reset, peak_arm, busy, freeze, start_up,
-                                          valid, pileup, range_q}, 1'bx, 1'bz);
+            reset_unknowns += unknown_outputs();
             if (busy === 1'b1)
                 check(int_reset === 1'b0 && window === 1'b0 && start_up === 1'b0 && freeze === 1'b0,
                       "settling left early");
@@ -235,8 +237,7 @@ module sequencer_tb;
 
         // outputs known after the first clock edges of reset
         #22;
-        reset_unknowns += $countbits({window, int_reset, peak_arm, busy, freeze, start_up, valid,
-                                      pileup, range_q}, 1'bx, 1'bz);
+        reset_unknowns += unknown_outputs();
         #11.3 rst_n = 1'b1;
         start_up_count();
         started = 1'b1;
