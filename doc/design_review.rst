@@ -291,5 +291,5 @@ them.
      - None kept: a replica trip level brought every ratio to 0.8 to 0.9 but put the
        40 uA delay at 4.21 ns at ss_hot, over its 4 ns limit (design notes).
      - ``threshold`` at every corner, ``vref`` 1.6 and 2.2 V
-     - open: at ss_hot a 0.8 pulse fires at 20 and 40 uA (smallest firing pulse 0.80 of
-       the setting); 0.85 to 1.20 at the other corners
+     - open: at ss_hot a 0.8 pulse fires at 20 and 40 uA, and at 40 uA one of half the
+       setting fires too; 0.85 to 1.20 at the other corners

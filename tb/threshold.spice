@@ -56,7 +56,8 @@ Cdisc disc 0 20f
 .save v(disc) v(vddd)
 
 .control
-* The effective threshold is the smallest step of 0.80 to 1.20 in 0.05 that fires, 1.25 if none;
+* The printed ratio is the smallest step of 0.80 to 1.20 in 0.05 that fires, so 0.80 means
+* 0.80 or less, and 1.25 if none fires;
 * 0.80, 1.00 and 1.20 run first, then the three steps of the half that holds the threshold.
 set failures = 0
 

@@ -252,14 +252,16 @@ the flag and that a single 2 pC or 6 pC event does not.
 The threshold that the channel applies differs from the `ith` setting by the corner. The
 `threshold` deck fires pulses of the bench shape (1 ns rise, 40 ns decay) whose peak
 current is 0.80 to 1.20 of the setting in 0.05 steps, at `vref` 1.6 and 2.2 V, and gives
-the smallest that fires, the worse of the two `vref` values (CI run of commit bbe5e80):
+the smallest that fires, the worse of the two `vref` values (CI run of commit bbe5e80).
+0.80 is the sweep's lowest step, so an entry of 0.80 means 0.80 or less:
 
 | Corner | 4 uA | 10 uA | 20 uA | 40 uA |
 |---|---|---|---|---|
 | tt | 1.10 | 1.00 | 0.95 | 0.90 |
-| ss_hot | 0.90 | 0.85 | 0.80 | 0.80 |
+| ss_hot | 0.90 | 0.85 | 0.80 | below 0.80 |
 | ss_cold | 1.00 | 0.95 | 0.90 | 0.85 |
 | ff_cold | 1.20 | 1.05 | 1.00 | 0.95 |
 
-At ss_hot a pulse peaking at 0.8 of the setting fires at 20 and 40 uA, so the
-`threshold_outcomes` row is unmet there and stands in `signoff/pending`.
+At ss_hot a pulse peaking at 0.8 of the setting fires at 20 and 40 uA, and at 40 uA one of
+half the setting fires too (design review R28), so the `threshold_outcomes` row is unmet
+there and stands in `signoff/pending`.
