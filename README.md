@@ -95,17 +95,18 @@ yet, each with its reason: the buffer's headroom at `vref` 2.2 V, the model and 
 the sequencer's flow, two planted faults, the datasheet, the eight-channel step, the
 threshold row of design review R28 and the CI time.
 
-The last clean CI run (commit bbe5e80, the circuits and benches of this commit) took
-3865 s of wall time on eight cores, three simulations at a time, and 169.9 minutes of CPU
-time (user and system of every process that `.ci/run` waited for), over the 150 allowed;
-this stands in `signoff/pending`. The gain deck's 40 runs took 65 minutes of it, the
-linearity and channel decks 17 and 16, the early-release deck 13, the start-up deck 7,
-the pile-up and threshold decks 5.5 and 5 (each bench's runs summed from its run
-folders), and the channel's two faults 559 s of wall time. The run before this change (commit a0980c4)
-took 2441 s and 116.3 minutes, and the same benches two hours earlier 134.4 minutes: on
-this machine a whole-channel run took 1.07 times its time alone with three at once, 1.26
-times with four and about 1.65 times with eight, and its speed alone varied by a fifth
-over the day. The design notes give the measurements.
+The last clean CI run (commit b25b1d8, the circuits and benches of this commit) took
+2491 s of wall time on eight cores, three simulations at a time, and 104.6 minutes of CPU
+time (user and system of every process that `.ci/run` waited for). The gain deck's 40
+runs took 37 minutes of it, the linearity and channel decks 9.1 and 9.0, the
+early-release deck 8.6, the pile-up deck 4.7, the start-up deck 4.2 and the threshold
+deck 3.8 (each bench's runs summed from its run folders), and the channel's two faults
+511 s of wall time. The same circuits and benches took 169.9 minutes and 3865 s in the
+clean run of commit bbe5e80, each deck 1.2 to 1.9 times as long, so the limit of 150 is
+not held on every machine and stands in `signoff/pending`. On one machine a
+whole-channel run took 1.07 times its time alone with three at once, 1.26 times with four
+and about 1.65 times with eight, and its speed alone varied by a fifth over the day. The
+design notes give the measurements.
 
 ## Commands
 
