@@ -701,7 +701,7 @@ Benches and measurements
   channel's faults took 559 s of wall time. The run before these decks took 116.3 to
   134.4 minutes. The clean CI run of commit b25b1d8, the same circuits and benches with
   comments and documents apart, took 104.6 CPU minutes and 2491 s, each deck 0.54 to
-  0.86 of its time in the run of bbe5e80 (gain 37 minutes). Not yet cut.
+  0.86 of its time in the run of bbe5e80 (gain 37 minutes). No deck was cut.
 * The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
   fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
   lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high

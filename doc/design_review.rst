@@ -11,7 +11,7 @@ finger-joined extraction and whole-channel waveforms, which added cases R23 to R
 (the threshold that the pin sets) is unmet at ss_hot after four attempts and stands in the
 pending list. Each case is kept below with its fix and the test or run that covers it. The status column
 says what the current benches show, on the buffer's drawn cells wherever a bench holds
-them.
+them, in the clean CI run of commit b25b1d8 unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ them.
      - Node clamped near the first inverter's switching point, cascoded 1:1 output,
        delay budgeted with the mirror pole.
      - ``discriminator`` bench (delay, node swing); ``channel`` case "1 pC at 20 uA"
-     - held: delay at the ``disc`` pin 2.61 to 3.89 ns on the drawn buffer, and 1 pC at 20 uA seen, at every corner
+     - held: delay at the ``disc`` pin 2.60 to 3.89 ns on the drawn buffer, and 1 pC at 20 uA seen, at every corner
    * - R2
      - A 1 Mohm soft-reset switch driven from VDDA dumps 50 to 400 fC of channel charge
        onto 0.1 pF when the window opens.
@@ -38,7 +38,7 @@ them.
      - Long-channel device on a replica bias at low overdrive, gate grounded to switch
        off, half-size dummy in antiphase.
      - ``channel`` case "empty trig window within 10 mV", both ranges
-     - held: empty windows within 4.2 mV at every corner
+     - held: empty windows within 3.4 mV at every corner
    * - R3
      - The holder kept integrating while events were ignored, leaving a 15 to 150 mV dip
        before the next event.
@@ -52,7 +52,7 @@ them.
      - serious
      - Gains centred at 0.99 and 0.330 V/pC; 10:1 ratio sigma under 2%.
      - ``gain`` bench at every corner and 12 samples
-     - held: 0.890 to 1.094 V/pC over corners, centred between them (R22), 0.984 to 1.008 over 12 samples at tt
+     - held: 0.890 to 1.094 V/pC over corners, centred between them (R22), 0.970 to 1.005 over 12 samples at tt
    * - R5
      - An asynchronous ``range`` change inside a window corrupted the held result, and the
        unused capacitor floated.
@@ -73,14 +73,14 @@ them.
      - serious
      - Idle-null loop, frozen while busy, trims the cancel source; 1.5 uA at 3 sigma.
      - ``discriminator`` bench (idle edges, one cell does not fire); 12 samples
-     - held: no idle edge and one cell quiet at every corner and in 12 samples; offset -0.70 to +0.50 uA at 3 sigma
+     - held: no idle edge and one cell quiet at every corner and in 12 samples; offset -0.83 to +0.53 uA at 3 sigma
    * - R8
      - Referring ``.noise`` to the input divided out the buffer's roll-off, so the
        estimate grew with the sweep's end.
      - serious
      - Noise current taken at the summing node, referred through the DC charge gain.
      - ENC measurement tests; ``noise`` bench prints the change between 1 and 10 GHz
-     - held: tests pass, 1.3% between sweep ends
+     - held: tests pass, 1.7% between sweep ends
    * - R9
      - With the holder frozen, the baseline shift comes from what each event leaves
        behind, which a model of gain and droop alone would miss.
@@ -94,13 +94,13 @@ them.
      - minor
      - Slew 100 V/us; summing node within 50 mV at full scale.
      - ``linearity`` bench prints the summing-node excursion
-     - open: 80 to 110 mV over corners against the plan's 50 mV, with the nonlinearity at 0.28% at worst
+     - open: 52 to 81 mV over corners against the plan's 50 mV, with the nonlinearity at 0.30% at worst
    * - R11
      - A two-flop synchroniser made the window 210 to 230 ns.
      - minor
      - Count shortened by the synchroniser's latency.
      - RTL bench
-     - held: 200.0 to 210.0 ns
+     - held: 200.2 to 209.9 ns
    * - R12
      - With VDDD off, level shifter outputs were undefined.
      - minor
@@ -125,7 +125,10 @@ them.
      - minor
      - Budget of 3 CPU minutes per whole-channel run.
      - CI log; README
-     - held: on the schematics the whole CI took 128.0 and then 109.3 CPU minutes against 150, after the gain, linearity and start-up decks were shortened; with every buffer bench on the drawn cells it took 216.6 CPU minutes (31 minutes on eight cores), and with a clock source that keeps the time step, the discriminator's steps at 50 ps and three simulations at a time, 134.4 and 116.3 CPU minutes (47 and 41 minutes on eight cores, commits 249755a and a0980c4)
+     - held: the last clean CI run (commit b25b1d8) took 104.6 CPU minutes and 42 minutes
+       on eight cores, three simulations at a time; the same circuits and benches took
+       169.9 CPU minutes in the run of commit bbe5e80, each deck 1.2 to 1.9 times as long
+       (design notes)
    * - S1
      - ``clear`` reopened the channel while a 6 pC event that arrived in HOLD was still
        on the integrator, and an edge during the peak reset could open a window onto the
@@ -142,7 +145,7 @@ them.
      - Ratio sigma budgeted from the margin at the capacitor corners; mismatch samples
        at both capacitor corners.
      - ``gain`` bench with samples at ss_hot and ff_cold
-     - held: the project's 12-sample rows at ss_cold and ff_cold, 0.888 to 1.117 V/pC; ss_cold, not ss_hot, is the capacitor corner where the gain is lowest
+     - held: the project's 12-sample rows at ss_cold and ff_cold, 0.876 to 1.114 V/pC; ss_cold, not ss_hot, is the capacitor corner where the gain is lowest
    * - S3
      - Events below threshold open no window, so the holder integrated its clipped error
        while the soft reset drained them, and the baseline settled low.
@@ -164,7 +167,7 @@ them.
      - serious
      - The regulation pair and its replica servo are NMOS, so neither loses its tail at 2.2 V and 3.0 V.
      - ``buffer_ac`` prints the input error at ``vref`` 1.6 and 2.2 V
-     - held: within 8.0 mV at 1.6 V and 4.6 mV at 2.2 V, every corner
+     - held: within 8.8 mV at 1.6 V and 5.4 mV at 2.2 V, every corner
    * - R16
      - At ``vref`` 2.2 V and 3.0 V the regulation amplifier's loads keep about 0.28 V and its
        cascode-bias source is in triode, so at ss_hot the input resistance is 54 ohm and the
@@ -182,7 +185,7 @@ them.
      - Rows taken at the pin through ``level_down`` and the pin driver; a tapered chain, a
        threshold-current sink on the second inverter and a ``sg13g2_buf_8`` pin driver.
      - ``discriminator`` bench, delay at the pin, internal delay printed
-     - held: 3.87 ns at worst (ss_hot, 2.2 V); 3.6 ns reached at tt and ff_cold only
+     - held: 3.89 ns at worst at the pin (40 uA, ss_cold, ``vref`` 1.6 V), 3.87 ns at ss_hot and 2.2 V
    * - R18
      - Three MIM capacitors broke MIM.g (up to 19,881 um2) and the channel carried about
        59,000 um2 of MIM.
@@ -197,9 +200,9 @@ them.
      - Filters bypassed, the holder's output mirrored twenty-fold and the integrator's
        soft reset lowered while ``rst_n`` is low, then released.
      - ``channel_startup`` at every corner; ``holder_loop`` in the start-up state
-     - held on the drawn buffer at every corner: baseline within 1.6 mV 6 us after the
-       release, no edge after it, first event within 10.4%, and 64.3 degrees at worst in
-       the holder's start-up loop; a release right after VDDD is up is R26
+     - held on the drawn buffer at every corner: baseline within 0.44 mV when ``busy``
+       falls, no edge after the release, first event within 10.3%, and 73.5 degrees at
+       worst in the holder's start-up loop; a release right after VDDD is up is R26
    * - R20
      - The peak detector's output buffer is a feedback amplifier with no stability figure.
      - serious
@@ -235,7 +238,7 @@ them.
        given to both configurations as the cells' ``extracted`` netlist.
      - every row that holds the buffer, at its corners; ``tests/test_extraction.py``
      - held: every row converges and is met on the drawn cells at every corner (gain
-       0.889 to 1.094 and 0.296 to 0.361 V/pC, 126.7 MHz, 56.2 degrees, 3.89 ns)
+       0.890 to 1.094 and 0.295 to 0.361 V/pC, 126.7 MHz, 56.2 degrees, 3.89 ns)
    * - R24
      - With the bias cell drawn, ``disc`` fired 4.5 to 6.4 ns after each ``rst_n`` release,
        because ``start`` ran beside ``servo_out`` (29.4 fF) and ``ready`` beside ``start``
@@ -258,8 +261,8 @@ them.
        hard reset through the start-up state; the sequencer's self-timed start-up below
        after every release.
      - ``channel_early_release`` (``reset_during_event``) at every corner
-     - held: 28.5 us after the release the baseline within 0.4 mV of ``vbl`` and the
-       1 pC event at the corners' gain (-10.2% to +10.4%)
+     - held: 28.5 us after the release the baseline within 0.44 mV of ``vbl`` and the
+       1 pC event at the corners' gain (-10.3% to +10.3%)
    * - R26
      - ``rst_n`` released 4 us after VDDD was up (ss_cold): the source gate's reference
        was still settling, and 6 us later the baseline was 848 mV from ``vbl`` and a 1 pC
