@@ -200,15 +200,15 @@ Discriminator
   ``threshold`` deck fires pulses of the bench shape whose peaks are 0.80 to 1.20 of the
   setting in 0.05 steps, at ``vref`` 1.6 and 2.2 V; 0.80 is its lowest step, so an entry
   of 0.80 means 0.80 or less. On the circuit as it stands the smallest pulse that fires
-  is, at 4, 10, 20 and 40 uA: 1.10, 1.00, 0.95, 0.90 (tt); 0.90, 0.85, 0.80 and half the
-  setting (ss_hot, the last from design review R28); 1.00, 0.95, 0.90, 0.85 (ss_cold);
-  1.20, 1.05, 1.00, 0.95 (ff_cold). A slow ramp measured the clamp current still flowing
-  when the second inverter switches, as a fraction of its idle value: 7.4% at 4 uA and 63%
-  at 40 uA at ss_hot, 0.1 to 1.6% at tt and ff_cold. The inverter's level and the clamp's
-  cut-off move apart over the corners, so no fixed sink fits them all. The buffer's peak
-  gain also moves the ratio: at ss_hot a pulse reaches the node at 0.85 of its peak, at
-  ff_cold at 1.17. Attempts, with ``discriminator`` and a delay deck of the same chain at
-  ss_hot, ``vref`` 2.2 V:
+  (CI run of commit b25b1d8) is, at 4, 10, 20 and 40 uA: 1.10, 1.00, 0.95, 0.90 (tt);
+  0.90, 0.85, 0.80 and half the setting (ss_hot, the last from design review R28); 1.00,
+  0.95, 0.90, 0.85 (ss_cold); 1.20, 1.05, 1.00, 0.95 (ff_cold). A slow ramp measured the
+  clamp current still flowing when the second inverter switches, as a fraction of its idle
+  value: 7.4% at 4 uA and 63% at 40 uA at ss_hot, 0.1 to 1.6% at tt and ff_cold. The
+  inverter's level and the clamp's cut-off move apart over the corners, so no fixed sink
+  fits them all. The buffer's peak gain also moves the ratio: at ss_hot a pulse reaches
+  the node at 0.85 of its peak, at ff_cold at 1.17. Attempts, with ``discriminator`` and a
+  delay deck of the same chain at ss_hot, ``vref`` 2.2 V:
 
   1. The 2.5-fold trip sink replaced by a replica: a diode from the node of four clamp
      widths at a tenth of the threshold copies the clamp's cut-off level at 2.5% of the

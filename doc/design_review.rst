@@ -125,10 +125,8 @@ them, in the clean CI run of commit b25b1d8 unless it names another run.
      - minor
      - Budget of 3 CPU minutes per whole-channel run.
      - CI log; README
-     - held: the last clean CI run (commit b25b1d8) took 104.6 CPU minutes and 42 minutes
-       on eight cores, three simulations at a time; the same circuits and benches took
-       169.9 CPU minutes in the run of commit bbe5e80, each deck 1.2 to 1.9 times as long
-       (design notes)
+     - held: 104.6 CPU minutes and 42 minutes on eight cores, three simulations at a
+       time; the CPU time moves with the machine's speed (design notes)
    * - S1
      - ``clear`` reopened the channel while a 6 pC event that arrived in HOLD was still
        on the integrator, and an edge during the peak reset could open a window onto the

@@ -97,17 +97,17 @@ the sequencer's flow, two planted faults, the datasheet, the eight-channel step 
 threshold row of design review R28.
 
 The last clean CI run (commit b25b1d8, the circuits and benches of this commit) took
-2491 s of wall time on eight cores, three simulations at a time, and 104.6 minutes of CPU
-time (user and system of every process that `.ci/run` waited for). The gain deck's 40
-runs took 37 minutes of it, the linearity and channel decks 9.1 and 9.0, the
+2491 s of wall time on eight cores, three simulations at a time, and 104.6 minutes of
+CPU time (user and system of every process that `.ci/run` waited for). The gain deck's
+40 runs took 37 minutes of it, the linearity and channel decks 9.1 and 9.0, the
 early-release deck 8.6, the pile-up deck 4.7, the start-up deck 4.2 and the threshold
 deck 3.8 (each bench's runs summed from its run folders), and the channel's two faults
 511 s of wall time. The same circuits and benches took 169.9 minutes and 3865 s in the
 clean run of commit bbe5e80, each deck 1.2 to 1.9 times as long: the CPU time moves with
-the machine's speed by that much. On one machine a
-whole-channel run took 1.07 times its time alone with three at once, 1.26 times with four
-and about 1.65 times with eight, and its speed alone varied by a fifth over the day. The
-design notes give the measurements.
+the machine's speed by that much. On the machine of earlier runs a whole-channel run
+took 1.07 times its time alone with three at once, 1.26 times with four and about 1.65
+times with eight, and its speed alone varied by a fifth over the day. The design notes
+give the measurements.
 
 ## Commands
 
@@ -254,7 +254,7 @@ the flag and that a single 2 pC or 6 pC event does not.
 The threshold that the channel applies differs from the `ith` setting by the corner. The
 `threshold` deck fires pulses of the bench shape (1 ns rise, 40 ns decay) whose peak
 current is 0.80 to 1.20 of the setting in 0.05 steps, at `vref` 1.6 and 2.2 V, and gives
-the smallest that fires, the worse of the two `vref` values (CI run of commit bbe5e80).
+the smallest that fires, the worse of the two `vref` values (CI run of commit b25b1d8).
 0.80 is the sweep's lowest step, so an entry of 0.80 means 0.80 or less:
 
 | Corner | 4 uA | 10 uA | 20 uA | 40 uA |
