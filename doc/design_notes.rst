@@ -701,7 +701,13 @@ Benches and measurements
   channel's faults took 559 s of wall time. The run before these decks took 116.3 to
   134.4 minutes. The clean CI run of commit b25b1d8, the same circuits and benches with
   comments and documents apart, took 104.6 CPU minutes and 2491 s, each deck 0.54 to
-  0.86 of its time in the run of bbe5e80 (gain 37 minutes). No deck was cut.
+  0.86 of its time in the run of bbe5e80 (gain 37 minutes). No deck was cut. The next
+  clean run, commit a5772b4 with the same decks, took 110.5 CPU minutes and 2605 s.
+* The clean runs of commits b25b1d8 and a5772b4, with the same circuits and decks, gave
+  figures that differ in the fourth or fifth digit: gains by up to 1.4e-4 V/pC (high
+  range), nonlinearity by up to 0.0007 points, the 4 uA delay by 0.1 ps at tt. The
+  README's rounded figures are the same in both, except the pedestal's upper end (16.3
+  against 16.2 mV).
 * The gain deck's charges started 3 ns before a rising clock edge, so their ``disc`` edges
   fell on the synchroniser's sampling edge, and a shift of a fraction of a nanosecond
   lengthened one window by a cycle: clock edges of 0.5 instead of 0.2 ns moved the high

@@ -96,18 +96,18 @@ yet, each with its reason: the buffer's headroom at `vref` 2.2 V, the model and 
 the sequencer's flow, two planted faults, the datasheet, the eight-channel step and the
 threshold row of design review R28.
 
-The last clean CI run (commit b25b1d8, the circuits and benches of this commit) took
-2491 s of wall time on eight cores, three simulations at a time, and 104.6 minutes of
+The last clean CI run (commit a5772b4, the circuits and benches of this commit) took
+2605 s of wall time on eight cores, three simulations at a time, and 110.5 minutes of
 CPU time (user and system of every process that `.ci/run` waited for). The gain deck's
-40 runs took 37 minutes of it, the linearity and channel decks 9.1 and 9.0, the
-early-release deck 8.6, the pile-up deck 4.7, the start-up deck 4.2 and the threshold
-deck 3.8 (each bench's runs summed from its run folders), and the channel's two faults
-511 s of wall time. The same circuits and benches took 169.9 minutes and 3865 s in the
-clean run of commit bbe5e80, each deck 1.2 to 1.9 times as long: the CPU time moves with
-the machine's speed by that much. On the machine of earlier runs a whole-channel run
-took 1.07 times its time alone with three at once, 1.26 times with four and about 1.65
-times with eight, and its speed alone varied by a fifth over the day. The design notes
-give the measurements.
+40 runs took 42 minutes of it, the channel and linearity decks 11.7 and 10.8, the
+early-release deck 7.2, the start-up deck 4.0, the threshold and pile-up decks 3.3 and
+3.2 (each bench's runs summed from its run folders), and the channel's two faults 513 s
+of wall time. The same circuits and benches took 104.6 minutes in the run of commit
+b25b1d8 and 169.9 minutes in that of commit bbe5e80, when each deck took 1.2 to 1.9
+times as long as in b25b1d8's run, so the CPU time moves with the machine's speed. On
+the machine of earlier runs a whole-channel run took 1.07 times its time alone with
+three at once, 1.26 times with four and about 1.65 times with eight, and its speed alone
+varied by a fifth over the day. The design notes give the measurements.
 
 ## Commands
 
